@@ -1,0 +1,1 @@
+"""Rectifier-output voltage limiter"""

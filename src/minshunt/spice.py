@@ -1,0 +1,70 @@
+"""ngspice runs"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from minshunt.errors import MinshuntError
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open input file|no such vector", re.M)
+
+
+def kit_spiceinit(folder):
+    """Write the kit's ngspice start-up file into folder, with one solver thread."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MinshuntError("PDK_ROOT is not set, so the kit's models can't be found")
+    source = Path(root, "sky130A/libs.tech/combined/spinit")
+    if not source.is_file():
+        raise MinshuntError(f"the kit's ngspice start-up file {source} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(source.read_text() + "set num_threads=1\n")
+    return folder
+
+
+def run_deck(deck, folder, minutes=10):
+    """Run a deck in batch mode with the kit's start-up file. Returns ngspice's output."""
+    if shutil.which("ngspice") is None:
+        raise MinshuntError("ngspice is not on PATH")
+    deck = Path(deck).resolve()
+    if not deck.is_file():
+        raise MinshuntError(f"deck {deck} is missing")
+    folder = kit_spiceinit(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MinshuntError(f"ngspice ran past {minutes} minutes on {deck}") from None
+    text = done.stdout + done.stderr
+    (folder / f"{deck.stem}.log").write_text(text)
+    errors = [line for line in text.splitlines() if _ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit code {done.returncode}"
+        raise MinshuntError(f"ngspice failed on {deck.name}: {first}")
+    return text
+
+
+def read_figures(text, names):
+    """{name: [values]} for each printed 'name = number'. A missing or unparsed figure fails."""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match or match[1].lower() not in found:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MinshuntError(f"figure {match[1]} has no number: '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise MinshuntError(f"figure {match[1]} is not finite: '{line.strip()}'")
+        found[match[1].lower()].append(value)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise MinshuntError(f"no value printed for {', '.join(missing)}")
+    return found

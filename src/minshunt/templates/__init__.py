@@ -1,0 +1,17 @@
+"""Jinja2 templates"""
+
+from pathlib import Path
+
+import jinja2
+
+_ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+
+def render(name, **values):
+    return _ENVIRONMENT.get_template(name).render(**values)

@@ -1,0 +1,18 @@
+# Limiter device cells
+crashbackups stop
+drc off
+{% for cell in cells %}
+
+# Generate {{ cell.name }}
+load {{ cell.name }}
+box 0 0 0 0
+if {[catch {magic::gencell sky130::{{ cell.model }} {{ cell.name }}_0 {{ cell.parameters }}} problem]} {
+    puts "LIMITER FAILED {{ cell.name }}: $problem"
+    quit -noprompt
+}
+gds write {{ cell.name }}.gds
+{% endfor %}
+
+# Report the end
+puts "LIMITER CELLS WRITTEN"
+quit -noprompt

@@ -1,0 +1,3 @@
+# Limiter sizes with a broken table header
+[divider
+width = 0.35
