@@ -70,3 +70,26 @@ def test_empty_output_fails():
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(MinshuntError, match="is missing"):
         run_deck(tmp_path / "absent.spice", tmp_path / "run")
+
+
+def _dc_deck_with_divider_offset(tmp_path, offset):
+    stand_in = (Path(__file__).parent / "cases/limiter_divider_offset.spice.in").read_text().replace("OFFSET", f"{offset:g}")
+    (tmp_path / "limiter.spice").write_text(stand_in)
+    deck = (BENCHES / "dc.spice").read_text().replace("../../designs/limiter/limiter.spice", "limiter.spice")
+    (tmp_path / "dc.spice").write_text(deck)
+    return tmp_path / "dc.spice"
+
+
+def test_dc_keeps_a_sweep_within_the_divider_bound(tmp_path):
+    print("dc deck on a stand-in whose divider is 0.09 V off")
+    text = run_deck(_dc_deck_with_divider_offset(tmp_path, 0.09), tmp_path / "run")
+    assert "solving each step on its own" not in text
+    figures = read_figures(text, ["vclamp_3v0", "vclamp_5v5", "rise"])
+    assert figures["vclamp_3v0"][0] == pytest.approx(3.0 * 2 / 3, rel=1e-3)
+    assert figures["vclamp_5v5"][0] == pytest.approx(5.5 * 2 / 3, rel=1e-3)
+
+
+def test_dc_fails_when_no_step_meets_the_divider(tmp_path):
+    print("dc deck on a stand-in whose divider is 0.11 V off")
+    with pytest.raises(MinshuntError, match="no physical operating point"):
+        run_deck(_dc_deck_with_divider_offset(tmp_path, 0.11), tmp_path / "run")

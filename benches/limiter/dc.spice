@@ -6,6 +6,10 @@
 .param vdd=5.5 rs=1k cload=1n vref=1.2
 .csparam vtop={vdd}
 
+* Under the kit's HSPICE compatibility most sweep points need a homotopy. Source stepping is
+* used, because gmin stepping drives the xhigh_po model into overflow errors.
+.option gminsteps=0
+
 xdut vrec ref 0 limiter
 vsrc src 0 3.0
 rsrc src vrec {rs}
@@ -27,7 +31,6 @@ let divider_error = vecmax(abs(dc1.v(xdut.vb) - 0.5*dc1.v(vrec)))
 * sweep is then repeated with each source step solved as its own operating point.
 if divider_error > 0.1
   echo "dc: the sweep left the divider's solution; solving each step on its own"
-  option gminsteps=0
   let index = 0
   while const.index < const.points
     alter vsrc dc = 3.0 + 0.05*const.index

@@ -1,0 +1,117 @@
+Design review of the limiter
+============================
+
+The release 1 plan was read by three reviewers, each looking for one kind of failure: in
+ordinary operation, at limits and mode changes, and against the budgets. A second reading
+added the start-up and release 2 cases at the end of the table. The table gives each
+finding with the part of the project that now carries its fix and the test or run that
+covers it. "Not built yet" means that the part comes in a later issue and stands as a row
+of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shunt gate is an inner net of the extracted cell, so the phase-margin bench
+       cannot break the loop there, and a probe drawn into the schematic is an ideal
+       element that LVS refuses.
+     - blocking
+     - The ``stb`` bench injects with one series AC source between the rs and cload
+       network and the ``VREC`` pin, and reads L = -v(net)/v(vrec).
+     - The ``phase_margin`` row of ``signoff run``. The comparison with a gate break on a
+       split copy of the schematic netlist belongs to the prediction report, which is not
+       built yet.
+   * - R2
+     - Views that sign-off judges were to be built from sign-off's own report, which it
+       writes only after judging them and empties at its start.
+     - blocking
+     - The flow is split at sign-off. The netlist and layout are built by ``make layout``
+       from ``designs/limiter/sizes.toml`` before ``signoff run``, and nothing before it
+       reads ``build/signoff``.
+     - ``.ci/run`` on a clean clone. LEF, Verilog-A model and datasheet are not built yet.
+   * - R3
+     - Magic's generator draws its own guard ring by default, so deleting the script's
+       ring around the shunt would go unnoticed.
+     - blocking
+     - The shunt is generated with ``guard 0``, and the klayout.db step draws the p+ ring
+       on ``VSS`` and the n-well ring on ``VREC`` around it.
+     - ``tests/test_layout.py`` builds the layout. The guard-ring check and its fault are
+       not built yet.
+   * - R4
+     - The quiescent budget was written at typical resistance, and at ff, low resistance
+       and 125 C it came to about 3.05 uA.
+     - serious
+     - The divider legs and bias resistor are sized for ff, low resistance and 125 C.
+     - The ``quiescent`` row at every corner and temperature. The prediction test for
+       ``iq`` is not built yet.
+   * - R5
+     - The integral zero was off by 1/alpha, and the loop was sized at one temperature.
+     - serious
+     - The first-cut amplifier has a Gm of 2.4 uS (operating point of the schematic
+       netlist at tt, 27 C), which with 7.2 pF of ``Cff`` puts the zero near 27 kHz. That
+       is under half of the lowest crossover that ``signoff sim ... stb --schematic``
+       found (61 kHz at ss, 125 C, 10 kOhm).
+     - The ``phase_margin`` row at every corner, temperature and ``rs``. Sizing from the
+       loop model is not built yet.
+   * - R6
+     - Nothing sized alpha for the overshoot, and a start-up that parks below the clamp
+       would read as zero overshoot.
+     - serious
+     - ``Cff`` and ``Cg`` are four 30 x 30 um units each (7.2 pF), and the shunt gate adds
+       82 fF, so alpha is 0.497. The ``step`` and ``ask`` benches print ``vfinal``
+       next to ``overshoot``.
+     - The ``step_overshoot``, ``step_settled``, ``ask_overshoot`` and ``ask_settled``
+       rows.
+   * - R7
+     - The area budget had no margin and too little capacitance.
+     - serious
+     - ``Gm`` is kept low enough for 14.4 pF of MIM in total.
+     - The ``area`` row. The area prediction test is not built yet.
+   * - R8
+     - A shared strap from the shunt to the divider would move the clamp by 20 mV at
+       3.16 mA, and capacitance-only extraction would hide it.
+     - serious
+     - The divider, bias, amplifier and capacitors leave the pins on their own straps, and
+       the cell is extracted with ``parasitics = "rc"``.
+     - The ``rise`` and clamp rows on the RC-extracted netlist.
+   * - R9
+     - Device tables without body bias place the input pair's source too high.
+     - minor
+     - The tables sweep VSB at 0, 0.3 and 0.6 V.
+     - Not built yet.
+   * - R10
+     - The CI time was tight.
+     - minor
+     - ``.ci/run`` prints the time of each part, and the README records them.
+     - The timings that CI prints.
+   * - S1
+     - A start-up from 0 V to a 3.0 V source can stop near 1.1 V, where the amplifier has
+       no headroom, while the ``step`` bench starts only to 5.5 V and ``dc`` solves for the
+       regulated point.
+     - serious
+     - The ``step`` bench runs a second start-up from 0 V to 3.0 V, and both runs print
+       ``overshoot`` and ``vfinal``, so the settled row holds each of them.
+     - The ``step_settled`` row at every corner, temperature and ``rs``.
+   * - S2
+     - In release 2, ``VREF`` is near 0 V while ``VREC`` rises, so ``Cff`` turns the shunt
+       on and the amplifier, which only discharges the gate when ``VREF`` exceeds ``VB``,
+       can hold the supply that the bandgap needs to start.
+     - serious
+     - Rule for release 2: until the bandgap signals a valid ``VREF``, the amplifier's
+       pull-up is blocked and the gate is discharged slowly, leaving ``Cff`` active. The
+       combined cell gets start-up rows at 3.0 V and 5.5 V.
+     - Not built yet (``release2:startup``).
+   * - S3
+     - Release 1 leaves about 5 mV at ``VB`` for the bandgap's own 3 sigma error, which an
+       untrimmed pnp bandgap cannot hold.
+     - serious
+     - Rule for release 2: the +/-60 mV window is divided between the limiter and the
+       bandgap before the bandgap is sized, and a trim of the bandgap or of the divider
+       ratio is planned.
+     - Not built yet (``release2:trim``).
