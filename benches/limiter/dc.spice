@@ -11,7 +11,8 @@
 .option gminsteps=0
 
 xdut vrec ref 0 limiter
-vsrc src 0 3.0
+.param vsource=3.0
+vsrc src 0 {vsource}
 rsrc src vrec {rs}
 cstore vrec 0 {cload}
 vreference ref 0 {vref}
@@ -28,21 +29,19 @@ let divider_error = vecmax(abs(dc1.v(xdut.vb) - 0.5*dc1.v(vrec)))
 
 * The xhigh_po voltage-coefficient model has false solutions hundreds of volts away, and a
 * continued sweep that lands on one stays there. Such a point breaks the 1:1 divider, so the
-* sweep is then repeated with each source step solved as its own operating point.
+* sweep is then repeated with each source step solved from a fresh start after reset.
 if divider_error > 0.1
   echo "dc: the sweep left the divider's solution; solving each step on its own"
   let index = 0
   while const.index < const.points
-    alter vsrc dc = 3.0 + 0.05*const.index
+    setplot const
+    let source = 3.0 + 0.05*index
+    alterparam vsource = $&source
+    reset
     op
-    if abs(v(xdut.vb) - 0.5*v(vrec)) > 0.1
-      option gminsteps=20
-      op
-      option gminsteps=0
-    end
     let const.clamp[const.index] = v(vrec)
     if abs(v(xdut.vb) - 0.5*v(vrec)) > 0.1
-      echo "Error: no physical operating point with the source at step $&const.index"
+      echo "Error: no physical operating point with the source at $&const.source V"
     end
     let const.index = const.index + 1
   end

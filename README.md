@@ -61,13 +61,14 @@ compatibility that the models need:
 | `ask` | settles at `vdd`, drops the source to 0 V for one bit at 424 kbit/s and runs 200 us after it returns | `overshoot`, `vfinal` |
 | `stb` | a series AC source between the network and the `VREC` pin, with the source at 3.0 V and at `vdd` | `pm` of each |
 
-The `dc` sweep steps 50 mV. Under the kit's HSPICE compatibility ngspice needs gmin
-stepping at almost every point of this high-gain loop, which made a 10 mV sweep take
+The `dc` sweep steps 50 mV. Under the kit's HSPICE compatibility ngspice needs a
+homotopy at almost every point of this high-gain loop, which made a 10 mV sweep take
 about 17 s a run. The clamp curve is smooth, and at tt the rise of a 10 mV sweep and of a
-50 mV sweep differed by 7 uV. A continued sweep can also land on a false solution of the
-`res_xhigh_po` model hundreds of volts away. The deck detects it by the broken 1:1
-divider and solves each step as its own operating point, and a step with no physical
-solution prints an error that voids the run.
+50 mV sweep differed by 7 uV. The deck uses source stepping, because gmin stepping drives
+the `res_xhigh_po` model into overflow errors that void the run. A continued sweep can
+also land on a false solution of that model hundreds of volts away. The deck detects it
+by the broken 1:1 divider and then solves each step from a fresh start after `reset`. A
+step that still has no physical solution prints an error, which voids the run.
 
 ## Timing
 
