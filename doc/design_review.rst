@@ -1,12 +1,12 @@
 Design review of the limiter
 ============================
 
-The release 1 plan was read by three reviewers, each looking for one kind of failure: in
-ordinary operation, at limits and mode changes, and against the budgets. A second reading
-added the start-up and release 2 cases at the end of the table. The table gives each
-finding with the part of the project that now carries its fix and the test or run that
-covers it. "Not built yet" means that the part comes in a later issue and stands as a row
-of ``signoff/pending``.
+The release 1 plan was read for three kinds of failure: in ordinary operation, at limits
+and mode changes, and against the budgets. That reading gave findings R1 to R10, and a
+second reading of the plan gave cases S1 to S3. Neither reading ran a simulation. The
+table gives each finding with the part of the project that now carries its fix and the
+test or run that covers it. "Not built yet" means that the part comes in a later issue
+and stands as a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -114,4 +114,6 @@ of ``signoff/pending``.
      - Rule for release 2: the +/-60 mV window is divided between the limiter and the
        bandgap before the bandgap is sized, and a trim of the bandgap or of the divider
        ratio is planned.
-     - Not built yet (``release2:trim``).
+     - Not built yet (``release2:trim``). On the first-cut limiter the mismatch rows of
+       the sign-off run for this issue reached 2.361 V and 2.442 V (mean and 3 sigma at
+       ss, 125 C), which leaves about 9 mV at ``VB`` on the tighter side for the bandgap.

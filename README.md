@@ -72,7 +72,18 @@ step that still has no physical solution prints an error, which voids the run.
 
 ## Timing
 
-TIMING_TABLE
+The times below are from one `.ci/run` of commit 31d7f84 on a fresh clone, pinned to two
+cores with `taskset -c 0,1`, with an empty `HOME`. The Python packages were already in
+the interpreter's site-packages, so a new machine spends longer on that step.
+
+| part | time |
+|---|---|
+| Python packages | 7 s |
+| netlist and layout | 3 s |
+| pytest (28 tests, five decks at tt) | 32 s |
+| `signoff run`: DRC, LVS and extraction, as signoff reports them | 6 s, 2 s and 4 s |
+| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them mismatch samples) | 1450 s |
+| whole `.ci/run` | 1494 s |
 
 ## Repository
 
