@@ -3,10 +3,13 @@
 PYTHON ?= python3
 MINSHUNT = $(PYTHON) -m minshunt.cli
 SIZES = designs/limiter/sizes.toml
-NETLIST = designs/limiter/limiter.spice
+NETLIST = build/netlist/limiter.spice
 GDS = build/gds/limiter.gds
 
-.PHONY: all install netlist layout test pytest signoff clean
+# Views that the build writes and the project commits, as built:committed
+VIEWS = $(NETLIST):designs/limiter/limiter.spice
+
+.PHONY: all install netlist layout update test pytest signoff clean
 
 all: layout
 
@@ -18,10 +21,16 @@ build/.installed: pyproject.toml
 install: build/.installed
 
 netlist: build/.installed
-	$(MINSHUNT) netlist limiter
+	$(MINSHUNT) netlist limiter --sizes $(SIZES) --out $(NETLIST)
 
 layout: netlist
-	$(MINSHUNT) layout limiter
+	$(MINSHUNT) layout limiter --sizes $(SIZES)
+
+# Copy the built views over the committed ones, after a change of sizes
+update: netlist
+	@for pair in $(VIEWS); do \
+	  echo "update: $${pair%%:*} -> $${pair##*:}"; cp "$${pair%%:*}" "$${pair##*:}"; \
+	done
 
 pytest: layout
 	$(PYTHON) -m pytest -v tests

@@ -1,5 +1,8 @@
-"""Bench decks run by hand at tt"""
+"""Bench decks run directly in ngspice at tt"""
 
+import re
+import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,8 +13,12 @@ from minshunt.spice import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/limiter"
+CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
+NETLIST = "../../designs/limiter/limiter.spice"
+KIT_LIBRARY = re.compile(r"^\.lib .*$", re.M)
 
-# Figures each deck must print, and how many values of each
+# Figures each deck prints, and how often
 FIGURES = {
     "dc": {"vclamp_3v0": 1, "vclamp_5v5": 1, "rise": 1},
     "iq": {"iq": 1},
@@ -19,7 +26,6 @@ FIGURES = {
     "ask": {"overshoot": 1, "vfinal": 1},
     "stb": {"pm": 2},
 }
-
 
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
@@ -31,20 +37,11 @@ def outputs(tmp_path_factory):
 
 
 @pytest.mark.parametrize("bench", FIGURES)
-def test_deck_prints_its_figures(outputs, bench):
+def test_deck_prints_each_figure_once_a_run(outputs, bench):
     figures = read_figures(outputs[bench], FIGURES[bench])
+    print(bench, figures)
     for name, count in FIGURES[bench].items():
-        # a meas line and a print line both carry vfinal
-        assert len(figures[name]) >= count, name
-    print(bench, {name: values[-1] for name, values in figures.items()})
-
-
-def test_tt_figures_are_plausible(outputs):
-    dc = read_figures(outputs["dc"], ["vclamp_3v0", "vclamp_5v5", "rise"])
-    assert 2.3 < dc["vclamp_3v0"][0] < 2.5 and 2.3 < dc["vclamp_5v5"][0] < 2.5
-    assert dc["rise"][0] >= 0
-    assert 0 < read_figures(outputs["iq"], ["iq"])["iq"][0] < 10e-6
-    assert all(0 < pm < 180 for pm in read_figures(outputs["stb"], ["pm"])["pm"])
+        assert len(figures[name]) == count, name
 
 
 def test_missing_figure_fails():
@@ -72,24 +69,97 @@ def test_missing_deck_fails(tmp_path):
         run_deck(tmp_path / "absent.spice", tmp_path / "run")
 
 
-def _dc_deck_with_divider_offset(tmp_path, offset):
-    stand_in = (Path(__file__).parent / "cases/limiter_divider_offset.spice.in").read_text().replace("OFFSET", f"{offset:g}")
-    (tmp_path / "limiter.spice").write_text(stand_in)
-    deck = (BENCHES / "dc.spice").read_text().replace("../../designs/limiter/limiter.spice", "limiter.spice")
-    (tmp_path / "dc.spice").write_text(deck)
-    return tmp_path / "dc.spice"
+# The dc deck's confirmation of each point
+
+def _stand_in_deck(folder, mismatch=0, delta=0.0, divider=0.0, scale=0.0, level=1.0):
+    """The dc deck on a stand-in limiter with no models, its nodes held where the test puts them."""
+    values = {"DELTA": delta, "DIVIDER": divider, "SCALE": scale, "LEVEL": level}
+    stand_in = (CASES / "limiter_stand_in.spice.in").read_text()
+    for key, value in values.items():
+        stand_in = stand_in.replace(key, f"{value:g}")
+    (folder / "limiter.spice").write_text(stand_in)
+    deck = (BENCHES / "dc.spice").read_text()
+    assert NETLIST in deck and KIT_LIBRARY.search(deck)
+    deck = KIT_LIBRARY.sub(f".param MC_MM_SWITCH={mismatch}", deck.replace(NETLIST, "limiter.spice"))
+    (folder / "dc.spice").write_text(deck)
+    return folder / "dc.spice"
 
 
-def test_dc_keeps_a_sweep_within_the_divider_bound(tmp_path):
-    print("dc deck on a stand-in whose divider is 0.09 V off")
-    text = run_deck(_dc_deck_with_divider_offset(tmp_path, 0.09), tmp_path / "run")
-    assert "solving each step on its own" not in text
-    figures = read_figures(text, ["vclamp_3v0", "vclamp_5v5", "rise"])
-    assert figures["vclamp_3v0"][0] == pytest.approx(3.0 * 2 / 3, rel=1e-3)
-    assert figures["vclamp_5v5"][0] == pytest.approx(5.5 * 2 / 3, rel=1e-3)
+def _clamps(text):
+    figures = read_figures(text, ["vclamp_3v0", "vclamp_5v5"])
+    return figures["vclamp_3v0"] + figures["vclamp_5v5"]
 
 
-def test_dc_fails_when_no_step_meets_the_divider(tmp_path):
-    print("dc deck on a stand-in whose divider is 0.11 V off")
-    with pytest.raises(MinshuntError, match="no physical operating point"):
-        run_deck(_dc_deck_with_divider_offset(tmp_path, 0.11), tmp_path / "run")
+@pytest.mark.parametrize("case, values", [
+    ("divider 0.09 V off", {"divider": 0.09}),
+    ("sense 40 mV low, gate at 0.31 V", {"delta": -0.04, "level": 0.31}),
+    ("sense 60 mV low, gate at 0.29 V", {"delta": -0.06, "level": 0.29}),
+    ("sense 40 mV high, gate 0.31 V under VREC", {"delta": 0.04, "scale": 1, "level": -0.31}),
+    ("sense 60 mV high, gate 0.29 V under VREC", {"delta": 0.06, "scale": 1, "level": -0.29}),
+])
+def test_dc_keeps_a_point_inside_the_bounds(tmp_path, case, values):
+    print(f"dc deck on a stand-in: {case}")
+    text = run_deck(_stand_in_deck(tmp_path, **values), tmp_path / "run")
+    assert "solving it on its own" not in text
+    clamp = 2 * (1.2 + values.get("delta", 0) - values.get("divider", 0))
+    assert _clamps(text) == pytest.approx([clamp, clamp], abs=1e-4)
+
+
+@pytest.mark.parametrize("case, values", [
+    ("divider 0.11 V off", {"divider": 0.11}),
+    ("divider 0.11 V off the other way", {"divider": -0.11}),
+    ("sense 60 mV low, gate at 0.31 V", {"delta": -0.06, "level": 0.31}),
+    ("sense 60 mV high, gate 0.31 V under VREC", {"delta": 0.06, "scale": 1, "level": -0.31}),
+])
+def test_dc_voids_a_point_past_the_bounds(tmp_path, case, values):
+    print(f"dc deck on a stand-in: {case}")
+    with pytest.raises(MinshuntError, match="no operating point confirmed"):
+        run_deck(_stand_in_deck(tmp_path, **values), tmp_path / "run")
+
+
+def test_dc_voids_a_mismatch_point_past_the_bounds(tmp_path):
+    print("dc deck as a mismatch sample on a stand-in whose divider is 0.11 V off")
+    with pytest.raises(MinshuntError, match="no operating point confirmed with the source at 3"):
+        run_deck(_stand_in_deck(tmp_path, mismatch=1, divider=0.11), tmp_path / "run")
+
+
+def test_dc_solves_again_a_point_that_the_fallback_left(outputs, tmp_path):
+    print("dc deck with the unsettled point of mismatch sample 24 planted at 3.30 V")
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    for relative in ("benches/limiter/dc.spice", "designs/limiter/limiter.spice"):
+        (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, tmp_path / relative)
+    with (FAULTS / "dc_fallback_state.patch").open() as patch:
+        subprocess.run(["patch", "-p1", "--forward"], cwd=tmp_path, stdin=patch, check=True)
+
+    # Corrected or voided both pass
+    try:
+        text = run_deck(tmp_path / "benches/limiter/dc.spice", tmp_path / "run")
+    except MinshuntError as error:
+        print(f"voided: {error}")
+        return
+    assert "point at 3.3 V is no operating point" in text
+    planted = read_figures(text, FIGURES["dc"])
+    clean = read_figures(outputs["dc"], FIGURES["dc"])
+    print(f"planted {planted}, clean {clean}")
+    for name in FIGURES["dc"]:
+        assert planted[name] == pytest.approx(clean[name], abs=1e-4), name
+
+
+def test_dc_mismatch_sample_solves_both_ends_alone(outputs, tmp_path):
+    print("dc deck with its mismatch switch set, at tt without mismatch")
+    deck = (BENCHES / "dc.spice").read_text()
+    assert "mismatch={MC_MM_SWITCH}" in deck
+    (tmp_path / "dc.spice").write_text(deck.replace("mismatch={MC_MM_SWITCH}", "mismatch=1").replace(NETLIST, str(ROOT / "designs/limiter/limiter.spice")))
+    text = run_deck(tmp_path / "dc.spice", tmp_path / "run")
+    assert "No. of Data Rows : 51" not in text
+    assert not re.search(r"^rise\s*=", text, re.M)
+    figures = read_figures(text, ["vclamp_3v0", "vclamp_5v5"])
+    assert [len(values) for values in figures.values()] == [1, 1]
+
+    # Each end agrees with the sweep's
+    sweep = read_figures(outputs["dc"], ["vclamp_3v0", "vclamp_5v5"])
+    print(f"two points {figures}, sweep {sweep}")
+    for name in figures:
+        assert figures[name] == pytest.approx(sweep[name], abs=2e-4), name

@@ -1,6 +1,5 @@
 """Limiter layout tests"""
 
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -14,8 +13,6 @@ SIZES = Path(__file__).resolve().parents[1] / "designs" / "limiter" / "sizes.tom
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    if shutil.which("magic") is None:
-        pytest.skip("Magic is not installed")
     build = tmp_path_factory.mktemp("build")
     print(f"building the limiter layout in {build}")
     return build_layout(SIZES, build)
@@ -47,4 +44,18 @@ def test_missing_magic(tmp_path, monkeypatch):
     print("hiding Magic from PATH")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MinshuntError, match="magic is not on PATH"):
+        build_layout(SIZES, tmp_path / "build")
+
+
+def test_unset_kit_root(tmp_path, monkeypatch):
+    print("building the layout with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MinshuntError, match="PDK_ROOT is not set"):
+        build_layout(SIZES, tmp_path / "build")
+
+
+def test_kit_root_without_the_kit(tmp_path, monkeypatch):
+    print("building the layout with PDK_ROOT on an empty folder")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MinshuntError, match="sky130A is missing"):
         build_layout(SIZES, tmp_path / "build")

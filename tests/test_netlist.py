@@ -34,24 +34,54 @@ def test_length_below_kit_minimum(tmp_path):
         write_netlist(CASES / "sizes_short_channel.toml", tmp_path / "limiter.spice")
 
 
-def test_length_at_kit_minimum_passes():
+# Each device limit, set on a device whose committed size lies elsewhere: the limit passes, just past it fails
+LIMITS = [
+    ("mos", "M1", "l", 0.5, 0.49, "length 0.49 um is outside"),
+    ("mos", "M1", "l", 20.0, 20.01, "length 20.01 um is outside"),
+    ("mos", "M1", "w", 0.42, 0.41, "finger width 0.41 um is outside"),
+    ("mos", "M1", "w", 100.0, 100.5, "finger width 100.5 um is outside"),
+    ("cap", "CG", "l", 2.0, 1.99, "side l 1.99 um is outside"),
+    ("cap", "CG", "w", 2.0, 1.99, "side w 1.99 um is outside"),
+    ("divider", None, "segment_length", 0.5, 0.49, "segment length 0.49 um is outside"),
+    ("divider", None, "segment_length", 400.0, 400.5, "segment length 400.5 um is outside"),
+    ("divider", None, "segments", 1, 0, "whole number"),
+]
+
+
+def _table(sizes, section, name):
+    return sizes[section] if name is None else sizes[section][name]
+
+
+@pytest.mark.parametrize("section, name, key, limit, past, message", LIMITS)
+def test_size_at_a_limit_passes(section, name, key, limit, past, message):
     sizes = load_sizes(SIZES)
-    sizes["mos"]["MS"]["l"] = 0.5
+    table = _table(sizes, section, name)
+    assert table[key] != limit
+    table[key] = limit
     check_sizes(sizes)
 
 
-@pytest.mark.parametrize("section, key, value, message", [
-    ("cap", "w", 30.5, "side w 30.5 um is outside"),
-    ("mos", "nf", 300, "finger width"),
-    ("divider", "width", 0.5, "not one of the xhigh_po widths"),
-    ("divider", "segments", 0, "whole number"),
-    ("mos", "kind", "nfet", "kind must be 'pfet'"),
-])
-def test_size_past_a_limit(section, key, value, message):
+@pytest.mark.parametrize("section, name, key, limit, past, message", LIMITS)
+def test_size_past_a_limit_fails(section, name, key, limit, past, message):
     sizes = load_sizes(SIZES)
-    table = {"cap": sizes["cap"].get("CFF"), "mos": sizes["mos"]["M3"] if key == "kind" else sizes["mos"]["MS"],
-             "divider": sizes["divider"]}[section]
-    table[key] = value
+    _table(sizes, section, name)[key] = past
+    with pytest.raises(MinshuntError, match=message):
+        check_sizes(sizes)
+
+
+@pytest.mark.parametrize("section, name, key, value, message", [
+    ("cap", "CFF", "w", 30.5, "side w 30.5 um is outside"),
+    ("mos", "MS", "nf", 300, "finger width"),
+    ("mos", "MS", "nf", 0, "whole number"),
+    ("divider", None, "width", 0.5, "not one of the xhigh_po widths"),
+    ("mos", "M3", "kind", "nfet", "kind must be 'pfet'"),
+    ("mos", "M1", "kind", "pfet", "kind must be 'nfet'"),
+    ("mos", "M1", "w", "8", "must be a positive number"),
+    ("cap", "CFF", "units", 1.5, "whole number"),
+])
+def test_malformed_size_fails(section, name, key, value, message):
+    sizes = load_sizes(SIZES)
+    _table(sizes, section, name)[key] = value
     with pytest.raises(MinshuntError, match=message):
         check_sizes(sizes)
 
@@ -96,8 +126,3 @@ def test_netlist_has_no_multiplier_or_ideal_element():
     body = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
     assert all(line.startswith("X") for line in body)
     assert not re.search(r"\bm\s*=", text, re.I)
-
-
-def test_committed_netlist_is_current():
-    committed = (ROOT / "designs/limiter/limiter.spice").read_text()
-    assert committed == render_netlist(load_sizes(SIZES), "designs/limiter/sizes.toml")

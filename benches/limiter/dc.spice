@@ -1,17 +1,19 @@
 * limiter dc bench
-* Sweeps the open-circuit source from 3.0 V to vdd in 50 mV steps through rs into cload.
+* Sweeps the open-circuit source from vlow to vdd through rs into cload. A mismatch sample
+* solves only the two ends, which are all that its rows read.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../designs/limiter/limiter.spice
 .param vdd=5.5 rs=1k cload=1n vref=1.2
-.csparam vtop={vdd}
+.param vlow=3.0 vstep=0.05
+.csparam vbottom={vlow} vtop={vdd} vincrement={vstep} reference={vref} mismatch={MC_MM_SWITCH}
 
 * Under the kit's HSPICE compatibility most sweep points need a homotopy. Source stepping is
 * used, because gmin stepping drives the xhigh_po model into overflow errors.
 .option gminsteps=0
 
 xdut vrec ref 0 limiter
-.param vsource=3.0
+.param vsource={vlow}
 vsrc src 0 {vsource}
 rsrc src vrec {rs}
 cstore vrec 0 {cload}
@@ -20,38 +22,70 @@ vreference ref 0 {vref}
 .control
 set num_threads=1
 
-* sweep the source
-dc vsrc 3.0 $&vtop 0.05
-setplot const
-let points = length(dc1.v(vrec))
-let clamp = dc1.v(vrec)
-let divider_error = vecmax(abs(dc1.v(xdut.vb) - 0.5*dc1.v(vrec)))
+* Lengthen ngspice's last fallback, a transient from rest. Its default 10 us leaves the shunt
+* gate slewing, and a point taken from it is no operating point.
+optran 1 0 1 1u 1m 0
 
-* The xhigh_po voltage-coefficient model has false solutions hundreds of volts away, and a
-* continued sweep that lands on one stays there. Such a point breaks the 1:1 divider, so the
-* sweep is then repeated with each source step solved from a fresh start after reset.
-if divider_error > 0.1
-  echo "dc: the sweep left the divider's solution; solving each step on its own"
-  let index = 0
-  while const.index < const.points
-    setplot const
-    let source = 3.0 + 0.05*index
+* solve the sweep, or mark both ends to be solved on their own
+setplot const
+if mismatch > 0
+  let points = 2
+  let sources = vector(2)
+  let sources[0] = vbottom
+  let sources[1] = vtop
+  let fresh = vector(2)*0 + 1
+  let clamp = vector(2)*0
+  let sense = vector(2)*0
+  let gate = vector(2)*0
+else
+  dc vsrc $&vbottom $&vtop $&vincrement
+  setplot const
+  let points = length(dc1.v(vrec))
+  let sources = dc1.v(src)
+  let fresh = vector(points)*0
+  let clamp = dc1.v(vrec)
+  let sense = dc1.v(xdut.vb)
+  let gate = dc1.v(xdut.g)
+end
+
+* Confirm each point by its divider and by the amplifier's output. The xhigh_po model has false
+* solutions far from the divider's 1:1 point, and an amplifier that is off balance by more than
+* any offset must hold the gate at the rail that its input calls for. A point that fails is
+* solved again from a fresh start after reset, and a point that still fails voids the run.
+let index = 0
+while index < points
+  let broken = abs(sense[index] - 0.5*clamp[index]) gt 0.1
+  let held_on = (sense[index] lt reference - 0.05) and (gate[index] gt 0.3)
+  let held_off = (sense[index] gt reference + 0.05) and (gate[index] lt clamp[index] - 0.3)
+  if fresh[index] or broken or held_on or held_off
+    let source = sources[index]
+    if fresh[index] = 0
+      echo "dc: the point at $&source V is no operating point; solving it on its own"
+    end
     alterparam vsource = $&source
     reset
     op
     let const.clamp[const.index] = v(vrec)
-    if abs(v(xdut.vb) - 0.5*v(vrec)) > 0.1
-      echo "Error: no physical operating point with the source at $&const.source V"
+    let const.sense[const.index] = v(xdut.vb)
+    let const.gate[const.index] = v(xdut.g)
+    setplot const
+    let broken = abs(sense[index] - 0.5*clamp[index]) gt 0.1
+    let held_on = (sense[index] lt reference - 0.05) and (gate[index] gt 0.3)
+    let held_off = (sense[index] gt reference + 0.05) and (gate[index] lt clamp[index] - 0.3)
+    if broken or held_on or held_off
+      echo "Error: no operating point confirmed with the source at $&source V"
     end
-    let const.index = const.index + 1
   end
-  setplot const
+  let index = index + 1
 end
 
-* clamp at both ends and the rise between
+* clamp at both ends and, over a sweep, the rise between
 let vclamp_3v0 = clamp[0]
 let vclamp_5v5 = clamp[points - 1]
-let rise = vecmax(clamp) - vecmin(clamp)
-print vclamp_3v0 vclamp_5v5 rise
+print vclamp_3v0 vclamp_5v5
+if mismatch = 0
+  let rise = vecmax(clamp) - vecmin(clamp)
+  print rise
+end
 .endc
 .end

@@ -6,10 +6,11 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../designs/limiter/limiter.spice
 .param vdd=5.5 rs=1k cload=1n vref=1.2
+.param vlow=3.0
 .csparam vtop={vdd}
 
 xdut vrec ref 0 limiter
-vsrc src 0 3.0
+vsrc src 0 {vlow}
 rsrc src net {rs}
 cstore net 0 {cload}
 vinject net vrec dc 0 ac 1
@@ -18,7 +19,7 @@ vreference ref 0 {vref}
 .control
 set num_threads=1
 
-* source at 3.0 V
+* source at vlow
 ac dec 40 10 1g
 let loop = -v(net)/v(vrec)
 let gain_db = db(loop)

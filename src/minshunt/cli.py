@@ -6,7 +6,7 @@ import sys
 from minshunt.errors import MinshuntError
 
 SIZES = "designs/limiter/sizes.toml"
-NETLIST = "designs/limiter/limiter.spice"
+NETLIST = "build/netlist/limiter.spice"
 
 
 def _netlist(arguments):

@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from minshunt.errors import MinshuntError
+from minshunt.kit import kit_file
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open input file|no such vector", re.M)
@@ -15,12 +16,7 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep
 
 def kit_spiceinit(folder):
     """Write the kit's ngspice start-up file into folder, with one solver thread."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MinshuntError("PDK_ROOT is not set, so the kit's models can't be found")
-    source = Path(root, "sky130A/libs.tech/combined/spinit")
-    if not source.is_file():
-        raise MinshuntError(f"the kit's ngspice start-up file {source} is missing")
+    source = kit_file("libs.tech/combined/spinit")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(source.read_text() + "set num_threads=1\n")

@@ -1,12 +1,12 @@
 """Limiter layout"""
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from minshunt.errors import MinshuntError
+from minshunt.kit import kit_file
 from minshunt.limiter.circuit import devices, load_sizes
 from minshunt.limiter.layout_plan import assemble
 from minshunt.templates import render
@@ -48,20 +48,12 @@ def generator_cells(sizes):
     return cells
 
 
-def _magic_rcfile():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    rcfile = root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise MinshuntError(f"Magic's start file {rcfile} is missing; set PDK_ROOT to the folder that holds sky130A")
-    return rcfile
-
-
 def generate_cells(sizes, folder):
     """Run Magic's device generators; return {device name: GDS path}."""
     magic = shutil.which("magic")
     if magic is None:
         raise MinshuntError("magic is not on PATH; install Magic or add its folder to PATH to build the layout")
-    rcfile = _magic_rcfile()
+    rcfile = kit_file("libs.tech/magic/sky130A.magicrc")
     folder.mkdir(parents=True, exist_ok=True)
 
     # Clear old cells so that a missing one is noticed

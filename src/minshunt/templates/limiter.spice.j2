@@ -1,5 +1,5 @@
 * limiter
-* Written by minshunt from {{ source }}. Do not edit: run 'minshunt netlist limiter'.
+* Written by minshunt from {{ source }}. Do not edit: 'make update' rewrites it.
 
 .subckt limiter VREC VREF VSS
 {% for title, group in groups %}

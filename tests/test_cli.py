@@ -1,0 +1,46 @@
+"""Command-line failures"""
+
+from pathlib import Path
+
+import pytest
+
+from minshunt.cli import main
+from minshunt.errors import MinshuntError
+from minshunt.spice import run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "designs/limiter/sizes.toml"
+CASES = Path(__file__).parent / "cases"
+
+
+def _fails(capsys, arguments, message):
+    status = main(arguments)
+    error = capsys.readouterr().err
+    print(f"minshunt {' '.join(arguments)}: exit {status}, {error.strip()}")
+    assert status == 2
+    assert message in error
+
+
+def test_layout_without_magic(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    _fails(capsys, ["layout", "limiter", "--sizes", str(SIZES), "--build", str(tmp_path / "build")],
+           "magic is not on PATH")
+
+
+def test_layout_with_kit_root_unset(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    _fails(capsys, ["layout", "limiter", "--sizes", str(SIZES), "--build", str(tmp_path / "build")],
+           "PDK_ROOT is not set")
+
+
+def test_netlist_from_garbled_sizes(tmp_path, capsys):
+    _fails(capsys, ["netlist", "limiter", "--sizes", str(CASES / "sizes_garbled.toml"), "--out", str(tmp_path / "limiter.spice")],
+           "sizes_garbled.toml can't be read")
+    assert not (tmp_path / "limiter.spice").exists()
+
+
+def test_deck_with_kit_root_unset(tmp_path, monkeypatch):
+    print("running the iq deck with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MinshuntError, match="PDK_ROOT is not set"):
+        run_deck(ROOT / "benches/limiter/iq.spice", tmp_path / "run")
