@@ -27,6 +27,18 @@ FIGURES = {
     "stb": {"pm": 2},
 }
 
+# Figures of the decks at tt, 27 C and 1 kOhm on the committed netlist, as printed by the run of
+# this file on commit 24faea3, with the window each may move in. Record them again after a change
+# of sizes or benches.
+RECORDED = {
+    "dc": {"vclamp_3v0": ([2.399893], 0.002), "vclamp_5v5": ([2.401673], 0.002), "rise": ([1.779951e-3], 0.0005)},
+    "iq": {"iq": ([9.12667e-7], 0.05e-6)},
+    "step": {"vfinal": ([2.401587, 2.399893], 0.002), "overshoot": ([2.4842e-2, 0.0], 0.005)},
+    "ask": {"vfinal": ([2.401587], 0.002), "overshoot": ([2.1586e-2], 0.005)},
+    "stb": {"pm": ([106.6842, 99.36007], 2.0)},
+}
+
+
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
@@ -42,6 +54,14 @@ def test_deck_prints_each_figure_once_a_run(outputs, bench):
     print(bench, figures)
     for name, count in FIGURES[bench].items():
         assert len(figures[name]) == count, name
+
+
+@pytest.mark.parametrize("bench", RECORDED)
+def test_tt_figures_match_the_recorded_run(outputs, bench):
+    figures = read_figures(outputs[bench], RECORDED[bench])
+    for name, (recorded, window) in RECORDED[bench].items():
+        print(f"{bench}.{name}: {figures[name]} against {recorded} within {window:g}")
+        assert figures[name] == pytest.approx(recorded, abs=window), name
 
 
 def test_missing_figure_fails():
