@@ -33,8 +33,10 @@ and stands as a row of ``signoff/pending``.
      - blocking
      - The flow is split at sign-off. The netlist and layout are built by ``make layout``
        from ``designs/limiter/sizes.toml`` before ``signoff run``, and nothing before it
-       reads ``build/signoff``.
-     - ``.ci/run`` on a clean clone. LEF, Verilog-A model and datasheet are not built yet.
+       reads ``build/signoff``. The netlist is written to ``build/netlist``, and a
+       ``[[rebuilt]]`` entry compares it with the committed copy that LVS reads.
+     - ``.ci/run`` on a clean clone, and the ``stale_netlist`` fault of
+       ``signoff/limiter.toml``. LEF, Verilog-A model and datasheet are not built yet.
    * - R3
      - Magic's generator draws its own guard ring by default, so deleting the script's
        ring around the shunt would go unnoticed.
@@ -112,8 +114,9 @@ and stands as a row of ``signoff/pending``.
        untrimmed pnp bandgap cannot hold.
      - serious
      - Rule for release 2: the +/-60 mV window is divided between the limiter and the
-       bandgap before the bandgap is sized, and a trim of the bandgap or of the divider
-       ratio is planned.
-     - Not built yet (``release2:trim``). On the first-cut limiter the mismatch rows of
+       bandgap before the bandgap is sized. The release 2 plan meets the window untrimmed,
+       because a trim of the divider would also cancel the shortened divider leg that the
+       faults must catch.
+     - Not built yet (``release2:accuracy_budget``). On the first-cut limiter the mismatch rows of
        the sign-off run for this issue reached 2.361 V and 2.442 V (mean and 3 sigma at
        ss, 125 C), which leaves about 9 mV at ``VB`` on the tighter side for the bandgap.

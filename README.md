@@ -8,24 +8,53 @@ capacitors couple fast changes of `VREC` to the shunt gate, so the loop is a
 proportional-integral controller that stays stable from 1 kOhm to 10 kOhm of source
 resistance.
 
+## Installing
+
+The flow runs on Linux with Python 3.11 or newer. Install the package and its Python
+dependencies (numpy, scipy, jinja2, klayout, matplotlib and pytest) into a virtual
+environment:
+
+    python3 -m venv .venv
+    . .venv/bin/activate
+    make install
+
+The build and the tests also call these programs, which must be on `PATH`:
+
+| program | used for |
+|---|---|
+| `ngspice` | the bench decks and the tests that run them |
+| `magic` | the device cells, with the kit's generators |
+| `netgen`, `klayout` | LVS and DRC inside `signoff` |
+| `signoff` | the sign-off command installed on the machine |
+| `patch`, `make` | the build and the planted-bug tests |
+
+`PDK_ROOT` must name the folder that holds `sky130A`. Every step that needs the kit stops
+with a message when `PDK_ROOT` is unset or the kit is missing, and a missing program stops
+its step with a message that names it.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, writes `designs/limiter/limiter.spice` from `designs/limiter/sizes.toml`, generates every device with Magic's kit generators and assembles `build/gds/limiter.gds` with klayout.db |
-| `make test` | does the same, runs the pytest tests, then runs `signoff run signoff/limiter.toml` whole |
+| `make` | installs the Python package, writes `build/netlist/limiter.spice` from `designs/limiter/sizes.toml`, generates every device with Magic's kit generators and assembles `build/gds/limiter.gds` with klayout.db |
+| `make update` | writes the netlist and copies it over the committed `designs/limiter/limiter.spice` |
+| `make test` | builds as `make` does, runs the pytest tests, then runs `signoff run signoff/limiter.toml` whole |
 
 `.ci/run` installs what the flow uses, runs with an empty `HOME`, prints `signoff/pending`
 and calls `make test`.
 
-## Tools
+## Changing a size
 
-The flow needs ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. It
-also needs `signoff`, the sign-off command installed on the machine. `signoff` judges DRC,
-LVS, extraction and every row of the locked specification in
-`signoff/limiter.limits.toml` on the RC-extracted layout. Only a run whose last line is
-`SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of
-`signoff/pending`, which lists every figure not met yet and every part not built yet.
+The sizes live in `designs/limiter/sizes.toml`, in µm, with a transistor's `w` the total
+width over its `nf` fingers. The build writes its views under `build/` and never touches
+the committed ones. LVS compares the layout with the committed netlist, and a `[[rebuilt]]`
+entry in `signoff/limiter.toml` fails while the committed netlist differs from the one just
+built. After you edit a size:
+
+1. Run `make update`, which rewrites `designs/limiter/limiter.spice`.
+2. Run `make test`. The tests in `tests/test_benches.py` hold the tt figures to windows
+   around a recorded run, so a size change that moves them needs a new recording there.
+3. Commit `sizes.toml` together with the netlist.
 
 ## Block
 
@@ -55,20 +84,41 @@ compatibility that the models need:
 
 | bench | what it does | figures |
 |---|---|---|
-| `dc` | sweeps the open-circuit source from 3.0 V to `vdd` in 50 mV steps | `vclamp_3v0`, `vclamp_5v5`, `rise` |
+| `dc` | sweeps the open-circuit source from `vlow` (3.0 V) to `vdd` in 50 mV steps. A mismatch sample solves only the two ends. | `vclamp_3v0`, `vclamp_5v5`, and `rise` from the sweep |
 | `iq` | holds `VREC` at 2.0 V | `iq` |
-| `step` | starts from 0 V with a step of the source to `vdd`, then to 3.0 V, and runs 200 us each | `overshoot`, `vfinal` of each start |
-| `ask` | settles at `vdd`, drops the source to 0 V for one bit at 424 kbit/s and runs 200 us after it returns | `overshoot`, `vfinal` |
-| `stb` | a series AC source between the network and the `VREC` pin, with the source at 3.0 V and at `vdd` | `pm` of each |
+| `step` | starts from 0 V with a step of the source to `vdd`, then to `vlow`, and runs 200 µs each | `overshoot`, `vfinal` of each start |
+| `ask` | settles at `vdd`, drops the source to 0 V for one bit at 424 kbit/s and runs 200 µs after it returns | `overshoot`, `vfinal` |
+| `stb` | a series AC source between the network and the `VREC` pin, with the source at `vlow` and at `vdd` | `pm` of each |
+
+Each time window and sweep point is derived from the deck's `.param` values (`vlow`,
+`vstep`, `tbit`, `tpause`, `trun`, `twindow`), so a changed bit rate or sweep moves the
+windows with it.
 
 The `dc` sweep steps 50 mV. Under the kit's HSPICE compatibility ngspice needs a
 homotopy at almost every point of this high-gain loop, which made a 10 mV sweep take
 about 17 s a run. The clamp curve is smooth, and at tt the rise of a 10 mV sweep and of a
-50 mV sweep differed by 7 uV. The deck uses source stepping, because gmin stepping drives
-the `res_xhigh_po` model into overflow errors that void the run. A continued sweep can
-also land on a false solution of that model hundreds of volts away. The deck detects it
-by the broken 1:1 divider and then solves each step from a fresh start after `reset`. A
-step that still has no physical solution prints an error, which voids the run.
+50 mV sweep differed by 7 µV. The deck uses source stepping, because gmin stepping drives
+the `res_xhigh_po` model into overflow errors that void the run.
+
+Two kinds of point are not operating points, so the `dc` deck confirms every point that it
+reports:
+
+- A continued sweep can land on a false solution of the `res_xhigh_po` model hundreds of
+  volts away, which breaks the 1:1 divider by more than 0.1 V.
+- When source stepping fails, ngspice falls back to a transient from rest. In a
+  `signoff sim` run of the deck of commit c04576a over the 40 mismatch samples at tt,
+  −25 °C and 1 kΩ, its default 10 µs left the shunt gate slewing in samples 4 and 24,
+  which reported `VREC` of 1.882 V and 1.794 V at 3.25 V and 3.30 V of source. Started
+  from those states with the same mismatch, the limiter returned to its clamp within
+  100 µs, so neither was a second stable state. The deck lengthens that transient to
+  1 ms, and it rejects a point where `VB` sits more than 50 mV below `VREF` while the gate
+  is above 0.3 V, or more than 50 mV above `VREF` while the gate is more than 0.3 V under
+  `VREC`.
+
+A rejected point is solved again from a fresh start after `reset`, and a point that still
+fails prints an error, which voids the run. A mismatch sample (the kit's `MC_MM_SWITCH`
+is 1) is judged only on the two clamp points, so its deck solves just those two, each from
+a fresh start and with the same confirmation, and prints no `rise`.
 
 ## Timing
 
@@ -89,10 +139,10 @@ the interpreter's site-packages, so a new machine spends longer on that step.
 
 | path | contents |
 |---|---|
-| `src/minshunt/` | the package: `limiter/circuit.py` (devices and nets), `limiter/netlist.py`, `limiter/layout*.py`, `spice.py`, `cli.py` |
+| `src/minshunt/` | the package: `limiter/circuit.py` (devices and nets), `limiter/netlist.py`, `limiter/layout*.py`, `kit.py` (the kit's files under `PDK_ROOT`), `spice.py`, `cli.py` |
 | `src/minshunt/templates/` | Jinja2 templates of the netlist and the Magic device script |
-| `designs/limiter/` | `sizes.toml` and the generated netlist |
+| `designs/limiter/` | `sizes.toml` and the committed netlist |
 | `benches/limiter/` | bench decks |
 | `signoff/` | `limiter.toml`, the locked `limiter.limits.toml` and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs that the project writes |
+| `tests/` | pytest tests, with `cases/` for inputs that the project writes and `faults/` for planted-bug patches |
 | `doc/` | `design_review.rst` |
