@@ -91,12 +91,14 @@ def test_missing_deck_fails(tmp_path):
 
 # The dc deck's confirmation of each point
 
-def _stand_in_deck(folder, mismatch=0, delta=0.0, divider=0.0, scale=0.0, level=1.0):
+def _stand_in_deck(folder, mismatch=0, delta=0.0, slope=0.0, divider=0.0, scale=0.0, level=1.0, drop=None):
     """The dc deck on a stand-in limiter with no models, its nodes held where the test puts them."""
-    values = {"DELTA": delta, "DIVIDER": divider, "SCALE": scale, "LEVEL": level}
+    values = {"DELTA": delta, "SLOPE": slope, "DIVIDER": divider, "SCALE": scale, "LEVEL": level}
     stand_in = (CASES / "limiter_stand_in.spice.in").read_text()
     for key, value in values.items():
         stand_in = stand_in.replace(key, f"{value:g}")
+    if drop:
+        stand_in = re.sub(rf"^.*\b{drop}\b.*$", "", stand_in, flags=re.M)
     (folder / "limiter.spice").write_text(stand_in)
     deck = (BENCHES / "dc.spice").read_text()
     assert NETLIST in deck and KIT_LIBRARY.search(deck)
@@ -135,6 +137,23 @@ def test_dc_voids_a_point_past_the_bounds(tmp_path, case, values):
     print(f"dc deck on a stand-in: {case}")
     with pytest.raises(MinshuntError, match="no operating point confirmed"):
         run_deck(_stand_in_deck(tmp_path, **values), tmp_path / "run")
+
+
+@pytest.mark.parametrize("slope, low, high", [(10, 2.411765, 2.460784), (-10, 2.387755, 2.336735)])
+def test_dc_reads_the_ends_and_the_rise_either_way(tmp_path, slope, low, high):
+    print(f"dc deck on a stand-in whose clamp moves {slope} ohm times the shunt current")
+    text = run_deck(_stand_in_deck(tmp_path, slope=slope), tmp_path / "run")
+    figures = read_figures(text, FIGURES["dc"])
+    print(figures)
+    assert figures["vclamp_3v0"] == pytest.approx([low], abs=1e-5)
+    assert figures["vclamp_5v5"] == pytest.approx([high], abs=1e-5)
+    assert figures["rise"] == pytest.approx([abs(high - low)], abs=1e-5)
+
+
+def test_dc_fails_on_a_limiter_without_its_gate_net(tmp_path):
+    print("dc deck on a stand-in that has no net G")
+    with pytest.raises(MinshuntError, match="ngspice failed on dc.spice"):
+        run_deck(_stand_in_deck(tmp_path, drop="G"), tmp_path / "run")
 
 
 def test_dc_voids_a_mismatch_point_past_the_bounds(tmp_path):

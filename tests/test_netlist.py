@@ -56,6 +56,7 @@ def _table(sizes, section, name):
 def test_size_at_a_limit_passes(section, name, key, limit, past, message):
     sizes = load_sizes(SIZES)
     table = _table(sizes, section, name)
+    print(f"{section} {name or ''} {key} from {table[key]} to its limit {limit}")
     assert table[key] != limit
     table[key] = limit
     check_sizes(sizes)
@@ -64,6 +65,7 @@ def test_size_at_a_limit_passes(section, name, key, limit, past, message):
 @pytest.mark.parametrize("section, name, key, limit, past, message", LIMITS)
 def test_size_past_a_limit_fails(section, name, key, limit, past, message):
     sizes = load_sizes(SIZES)
+    print(f"{section} {name or ''} {key} just past its limit, at {past}")
     _table(sizes, section, name)[key] = past
     with pytest.raises(MinshuntError, match=message):
         check_sizes(sizes)
@@ -81,6 +83,7 @@ def test_size_past_a_limit_fails(section, name, key, limit, past, message):
 ])
 def test_malformed_size_fails(section, name, key, value, message):
     sizes = load_sizes(SIZES)
+    print(f"{section} {name or ''} {key} set to {value!r}")
     _table(sizes, section, name)[key] = value
     with pytest.raises(MinshuntError, match=message):
         check_sizes(sizes)
