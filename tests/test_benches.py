@@ -64,6 +64,30 @@ def test_tt_figures_match_the_recorded_run(outputs, bench):
         assert figures[name] == pytest.approx(recorded, abs=window), name
 
 
+def _window(text, name):
+    match = re.search(rf"^{name}\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text, re.M)
+    assert match, f"no window printed for {name}"
+    return float(match[1]), float(match[2])
+
+
+def test_ask_window_follows_the_bit_rate(outputs, tmp_path):
+    print("ask deck at 212 kbit/s, against its window at 424 kbit/s")
+    deck = (BENCHES / "ask.spice").read_text()
+    assert "tbit={1/424e3}" in deck
+    (tmp_path / "ask.spice").write_text(deck.replace("tbit={1/424e3}", "tbit={1/212e3}").replace(NETLIST, str(ROOT / "designs/limiter/limiter.spice")))
+    slow = run_deck(tmp_path / "ask.spice", tmp_path / "run")
+    for text, bit in ((outputs["ask"], 1 / 424e3), (slow, 1 / 212e3)):
+        end = 20e-6 + bit + 200e-6
+        print(f"bit {bit * 1e6:.3f} us: settled window {_window(text, 'settled')}")
+        assert _window(text, "settled") == pytest.approx((end - 20e-6, end), abs=1e-9)
+
+
+def test_step_windows_are_the_last_20_us(outputs):
+    windows = re.findall(r"^settled\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", outputs["step"], re.M)
+    print(f"step windows {windows}")
+    assert [float(value) for window in windows for value in window] == pytest.approx([180e-6, 200e-6] * 2, abs=1e-9)
+
+
 def test_missing_figure_fails():
     with pytest.raises(MinshuntError, match="no value printed for rise"):
         read_figures("vclamp_3v0 = 2.4\nvclamp_5v5 = 2.41\n", ["vclamp_3v0", "vclamp_5v5", "rise"])
