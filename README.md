@@ -122,18 +122,22 @@ a fresh start and with the same confirmation, and prints no `rise`.
 
 ## Timing
 
-The times below are from one `.ci/run` of commit 31d7f84 on a fresh clone, pinned to two
+The times below are from one `.ci/run` of commit ceb110c on a fresh clone, pinned to two
 cores with `taskset -c 0,1`, with an empty `HOME`. The Python packages were already in
 the interpreter's site-packages, so a new machine spends longer on that step.
 
 | part | time |
 |---|---|
-| Python packages | 7 s |
-| netlist and layout | 3 s |
-| pytest (28 tests, five decks at tt) | 32 s |
-| `signoff run`: DRC, LVS and extraction, as signoff reports them | 6 s, 2 s and 4 s |
-| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them mismatch samples) | 1450 s |
-| whole `.ci/run` | 1494 s |
+| Python packages | 5 s |
+| netlist and layout | 2 s |
+| pytest (67 tests, five decks at tt and the `dc` deck's own cases) | 28 s |
+| `signoff run`: DRC, LVS and extraction, as signoff reports them | 6 s, 1 s and 3 s |
+| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them two-point mismatch samples) | 358 s |
+| `signoff run`: `rebuilt` and `faults` | under 1 s and 1 s |
+| whole `.ci/run` | 396 s |
+
+The run of commit 31d7f84, whose mismatch samples solved the whole 51-point sweep, spent
+1450 s on the spec rows and 1494 s in all.
 
 ## Repository
 
