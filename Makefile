@@ -6,8 +6,7 @@ SIZES = designs/limiter/sizes.toml
 NETLIST = build/netlist/limiter.spice
 GDS = build/gds/limiter.gds
 
-# Views that the build writes and the project commits, as built:committed
-VIEWS = $(NETLIST):designs/limiter/limiter.spice
+COMMITTED_NETLIST = designs/limiter/limiter.spice
 
 .PHONY: all install netlist layout update test pytest signoff clean
 
@@ -26,11 +25,9 @@ netlist: build/.installed
 layout: netlist
 	$(MINSHUNT) layout limiter --sizes $(SIZES)
 
-# Copy the built views over the committed ones, after a change of sizes
+# Copy the built netlist over the committed one, after a change of sizes
 update: netlist
-	@for pair in $(VIEWS); do \
-	  echo "update: $${pair%%:*} -> $${pair##*:}"; cp "$${pair%%:*}" "$${pair##*:}"; \
-	done
+	cp $(NETLIST) $(COMMITTED_NETLIST)
 
 pytest: layout
 	$(PYTHON) -m pytest -v tests
