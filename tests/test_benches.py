@@ -64,6 +64,14 @@ def test_tt_figures_match_the_recorded_run(outputs, bench):
         assert figures[name] == pytest.approx(recorded, abs=window), name
 
 
+def _edited_deck(folder, bench, old, new):
+    """A copy of a deck with one edit, reading the committed netlist."""
+    deck = (BENCHES / f"{bench}.spice").read_text()
+    assert old in deck
+    (folder / f"{bench}.spice").write_text(deck.replace(old, new).replace(NETLIST, str(ROOT / "designs/limiter/limiter.spice")))
+    return folder / f"{bench}.spice"
+
+
 def _window(text, name):
     match = re.search(rf"^{name}\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text, re.M)
     assert match, f"no window printed for {name}"
@@ -72,10 +80,7 @@ def _window(text, name):
 
 def test_ask_window_follows_the_bit_rate(outputs, tmp_path):
     print("ask deck at 212 kbit/s, against its window at 424 kbit/s")
-    deck = (BENCHES / "ask.spice").read_text()
-    assert "tbit={1/424e3}" in deck
-    (tmp_path / "ask.spice").write_text(deck.replace("tbit={1/424e3}", "tbit={1/212e3}").replace(NETLIST, str(ROOT / "designs/limiter/limiter.spice")))
-    slow = run_deck(tmp_path / "ask.spice", tmp_path / "run")
+    slow = run_deck(_edited_deck(tmp_path, "ask", "tbit={1/424e3}", "tbit={1/212e3}"), tmp_path / "run")
     for text, bit in ((outputs["ask"], 1 / 424e3), (slow, 1 / 212e3)):
         end = 20e-6 + bit + 200e-6
         print(f"bit {bit * 1e6:.3f} us: settled window {_window(text, 'settled')}")
@@ -212,10 +217,7 @@ def test_dc_solves_again_a_point_that_the_fallback_left(outputs, tmp_path):
 
 def test_dc_mismatch_sample_solves_both_ends_alone(outputs, tmp_path):
     print("dc deck with its mismatch switch set, at tt without mismatch")
-    deck = (BENCHES / "dc.spice").read_text()
-    assert "mismatch={MC_MM_SWITCH}" in deck
-    (tmp_path / "dc.spice").write_text(deck.replace("mismatch={MC_MM_SWITCH}", "mismatch=1").replace(NETLIST, str(ROOT / "designs/limiter/limiter.spice")))
-    text = run_deck(tmp_path / "dc.spice", tmp_path / "run")
+    text = run_deck(_edited_deck(tmp_path, "dc", "mismatch={MC_MM_SWITCH}", "mismatch=1"), tmp_path / "run")
     assert "No. of Data Rows : 51" not in text
     assert not re.search(r"^rise\s*=", text, re.M)
     figures = read_figures(text, ["vclamp_3v0", "vclamp_5v5"])
