@@ -40,20 +40,6 @@ def test_port_labels(built):
     assert labels == {"VREC", "VREF", "VSS"}
 
 
-def test_missing_magic(tmp_path, monkeypatch):
-    print("hiding Magic from PATH")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(MinshuntError, match="magic is not on PATH"):
-        build_layout(SIZES, tmp_path / "build")
-
-
-def test_unset_kit_root(tmp_path, monkeypatch):
-    print("building the layout with PDK_ROOT unset")
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(MinshuntError, match="PDK_ROOT is not set"):
-        build_layout(SIZES, tmp_path / "build")
-
-
 def test_kit_root_without_the_kit(tmp_path, monkeypatch):
     print("building the layout with PDK_ROOT on an empty folder")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

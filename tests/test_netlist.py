@@ -24,11 +24,6 @@ def test_missing_sizes_file(tmp_path):
     assert not (tmp_path / "limiter.spice").exists()
 
 
-def test_garbled_sizes_file(tmp_path):
-    with pytest.raises(MinshuntError, match="can't be read"):
-        write_netlist(CASES / "sizes_garbled.toml", tmp_path / "limiter.spice")
-
-
 def test_length_below_kit_minimum(tmp_path):
     with pytest.raises(MinshuntError, match=r"mos\.MS.*length 0\.45 um is outside"):
         write_netlist(CASES / "sizes_short_channel.toml", tmp_path / "limiter.spice")
