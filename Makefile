@@ -2,11 +2,9 @@
 
 PYTHON ?= python3
 MINSHUNT = $(PYTHON) -m minshunt.cli
-SIZES = designs/limiter/sizes.toml
-NETLIST = build/netlist/limiter.spice
-GDS = build/gds/limiter.gds
 
-COMMITTED_NETLIST = designs/limiter/limiter.spice
+# Every block, each with designs/NAME/sizes.toml and signoff/NAME.toml
+BLOCKS = limiter
 
 .PHONY: all install netlist layout update test pytest signoff clean
 
@@ -19,27 +17,34 @@ build/.installed: pyproject.toml
 
 install: build/.installed
 
-netlist: build/.installed
-	$(MINSHUNT) netlist limiter --sizes $(SIZES) --out $(NETLIST)
+netlist: $(BLOCKS:%=netlist-%)
+layout: $(BLOCKS:%=layout-%)
+update: $(BLOCKS:%=update-%)
+signoff: $(BLOCKS:%=signoff-%)
 
-layout: netlist
-	$(MINSHUNT) layout limiter --sizes $(SIZES)
+netlist-%: build/.installed
+	$(MINSHUNT) netlist $* --sizes designs/$*/sizes.toml --out build/netlist/$*.spice
+
+layout-%: netlist-%
+	$(MINSHUNT) layout $* --sizes designs/$*/sizes.toml
 
 # Copy the built netlist over the committed one, after a change of sizes
-update: netlist
-	cp $(NETLIST) $(COMMITTED_NETLIST)
+update-%: netlist-%
+	cp build/netlist/$*.spice designs/$*/$*.spice
+
+signoff-%: layout-%
+	signoff run signoff/$*.toml
 
 pytest: layout
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
-	signoff run signoff/limiter.toml
-
 test: layout
 	@start=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
 	  echo "time: pytest $$(( $$(date +%s) - start )) s"; test $$status -eq 0
-	@start=$$(date +%s); signoff run signoff/limiter.toml; status=$$?; \
-	  echo "time: signoff run $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+	@for block in $(BLOCKS); do \
+	  start=$$(date +%s); signoff run signoff/$$block.toml; status=$$?; \
+	  echo "time: signoff run $$block $$(( $$(date +%s) - start )) s"; test $$status -eq 0 || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

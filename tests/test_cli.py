@@ -1,9 +1,11 @@
 """Command-line failures"""
 
+import re
 from pathlib import Path
 
 import pytest
 
+from minshunt import blocks
 from minshunt.cli import main
 from minshunt.errors import MinshuntError
 from minshunt.spice import run_deck
@@ -44,3 +46,22 @@ def test_deck_with_kit_root_unset(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(MinshuntError, match="PDK_ROOT is not set"):
         run_deck(ROOT / "benches/limiter/iq.spice", tmp_path / "run")
+
+
+def test_block_that_is_not_registered(tmp_path, capsys):
+    _fails(capsys, ["netlist", "nosuch", "--sizes", str(SIZES), "--out", str(tmp_path / "nosuch.spice")],
+           "block 'nosuch' is not registered; the registered blocks are limiter")
+
+
+def test_registered_block_without_folder(tmp_path, monkeypatch, capsys):
+    print("registering a second block that has no folder")
+    monkeypatch.setattr(blocks, "BLOCKS", ("limiter", "second"))
+    _fails(capsys, ["layout", "second", "--sizes", str(SIZES), "--build", str(tmp_path / "build")],
+           "block 'second' is registered but its folder")
+    assert not (tmp_path / "build").exists()
+
+
+def test_makefile_builds_the_registered_blocks():
+    line = re.search(r"^BLOCKS = (.*)$", (ROOT / "Makefile").read_text(), re.M)
+    print(f"Makefile: {line[0] if line else 'no BLOCKS line'}")
+    assert line and tuple(line[1].split()) == blocks.BLOCKS

@@ -6,12 +6,17 @@ from pathlib import Path
 import pytest
 
 from minshunt.errors import MinshuntError
-from minshunt.limiter.circuit import check_sizes, load_sizes
-from minshunt.limiter.netlist import render_netlist, write_netlist
+from minshunt.blocks import limiter
+from minshunt.blocks.limiter import check_sizes, load_sizes
+from minshunt.netlist import render_netlist, write_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/limiter/sizes.toml"
 CASES = Path(__file__).parent / "cases"
+
+
+def _render(sizes):
+    return render_netlist(limiter.NAME, limiter.PORTS, limiter.devices(sizes), limiter.GROUPS, "sizes.toml")
 
 
 def _cards(text):
@@ -20,13 +25,13 @@ def _cards(text):
 
 def test_missing_sizes_file(tmp_path):
     with pytest.raises(MinshuntError, match="is missing"):
-        write_netlist(tmp_path / "absent.toml", tmp_path / "limiter.spice")
+        write_netlist(limiter, tmp_path / "absent.toml", tmp_path / "limiter.spice")
     assert not (tmp_path / "limiter.spice").exists()
 
 
 def test_length_below_kit_minimum(tmp_path):
     with pytest.raises(MinshuntError, match=r"mos\.MS.*length 0\.45 um is outside"):
-        write_netlist(CASES / "sizes_short_channel.toml", tmp_path / "limiter.spice")
+        write_netlist(limiter, CASES / "sizes_short_channel.toml", tmp_path / "limiter.spice")
 
 
 # Each device limit, set on a device whose committed size lies elsewhere: the limit passes, just past it fails
@@ -87,7 +92,7 @@ def test_malformed_size_fails(section, name, key, value, message):
 def test_netlist_holds_every_device():
     print("rendering the netlist from the committed sizes")
     sizes = load_sizes(SIZES)
-    cards = _cards(render_netlist(sizes, "sizes.toml"))
+    cards = _cards(_render(sizes))
     legs = sizes["divider"]["segments"]
 
     # divider, bias and dummies
@@ -120,7 +125,7 @@ def test_netlist_holds_every_device():
 
 
 def test_netlist_has_no_multiplier_or_ideal_element():
-    text = render_netlist(load_sizes(SIZES), "sizes.toml")
+    text = _render(load_sizes(SIZES))
     body = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
     assert all(line.startswith("X") for line in body)
     assert not re.search(r"\bm\s*=", text, re.I)

@@ -13,5 +13,5 @@ _ENVIRONMENT = jinja2.Environment(
 )
 
 
-def render(name, **values):
-    return _ENVIRONMENT.get_template(name).render(**values)
+def render(template, **values):
+    return _ENVIRONMENT.get_template(template).render(**values)

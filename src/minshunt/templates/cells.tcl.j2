@@ -1,4 +1,4 @@
-# Limiter device cells
+# Device cells
 crashbackups stop
 drc off
 {% for cell in cells %}
@@ -7,12 +7,12 @@ drc off
 load {{ cell.name }}
 box 0 0 0 0
 if {[catch {magic::gencell sky130::{{ cell.model }} {{ cell.name }}_0 {{ cell.parameters }}} problem]} {
-    puts "LIMITER FAILED {{ cell.name }}: $problem"
+    puts "MINSHUNT FAILED {{ cell.name }}: $problem"
     quit -noprompt
 }
 gds write {{ cell.name }}.gds
 {% endfor %}
 
 # Report the end
-puts "LIMITER CELLS WRITTEN"
+puts "{{ finished }}"
 quit -noprompt

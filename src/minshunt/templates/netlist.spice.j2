@@ -1,11 +1,11 @@
-* limiter
+* {{ name }}
 * Written by minshunt from {{ source }}. Do not edit: 'make update' rewrites it.
 
-.subckt limiter VREC VREF VSS
+.subckt {{ name }} {{ ports | join(" ") }}
 {% for title, group in groups %}
 * {{ title }}
 {% for device in group %}
 {{ device.card() }}
 {% endfor %}
 {% endfor %}
-.ends limiter
+.ends {{ name }}

@@ -1,1 +1,0 @@
-"""Rectifier-output voltage limiter"""

@@ -1,0 +1,49 @@
+"""Size files and their checks"""
+
+import math
+import tomllib
+from pathlib import Path
+
+from minshunt.errors import MinshuntError
+
+
+def read_sizes(path):
+    """The tables of a sizes file, which must exist and parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise MinshuntError(f"sizes file {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise MinshuntError(f"sizes file {path} can't be read: {error}") from None
+
+
+def section(tables, name, missing):
+    """A table of tables; missing is the message when it is absent."""
+    table = tables.get(name)
+    if not isinstance(table, dict):
+        raise MinshuntError(missing)
+    return table
+
+
+def positive(table, key, where):
+    if key not in table:
+        raise MinshuntError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MinshuntError(f"{where}: '{key}' must be a positive number, not {value!r}")
+    return float(value)
+
+
+def whole(table, key, where, default=None):
+    value = table.get(key, default)
+    if value is None:
+        raise MinshuntError(f"{where}: '{key}' is missing")
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise MinshuntError(f"{where}: '{key}' must be a whole number of 1 or more, not {value!r}")
+    return value
+
+
+def within(value, low, high, what, where):
+    if not low <= value <= high:
+        raise MinshuntError(f"{where}: {what} {value:g} um is outside the kit's {low:g} to {high:g} um")

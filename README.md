@@ -36,9 +36,15 @@ its step with a message that names it.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, writes `build/netlist/limiter.spice` from `designs/limiter/sizes.toml`, generates every device with Magic's kit generators and assembles `build/gds/limiter.gds` with klayout.db |
-| `make update` | writes the netlist and copies it over the committed `designs/limiter/limiter.spice` |
-| `make test` | builds as `make` does, runs the pytest tests, then runs `signoff run signoff/limiter.toml` whole |
+| `make` | installs the Python package and, for every block, writes `build/netlist/NAME.spice` from `designs/NAME/sizes.toml`, generates one cell for each distinct device with Magic's kit generators and assembles `build/gds/NAME.gds` with klayout.db |
+| `make update` | writes the netlists and copies each over the committed `designs/NAME/NAME.spice` |
+| `make test` | builds as `make` does, runs the pytest tests, then runs `signoff run signoff/NAME.toml` whole for every block |
+| `make layout-limiter` | builds one block; `netlist-NAME`, `update-NAME` and `signoff-NAME` work the same way |
+
+The blocks are listed once in the `Makefile` (`BLOCKS`) and once in the registry of
+`src/minshunt/blocks/__init__.py`, and a test fails while the two lists differ. The only
+block so far is `limiter`. `minshunt netlist NAME` and `minshunt layout NAME` stop with a
+message for a name that is not registered or a registered block whose folder is missing.
 
 `.ci/run` installs what the flow uses, runs with an empty `HOME`, prints `signoff/pending`
 and calls `make test`.
@@ -139,12 +145,26 @@ the interpreter's site-packages, so a new machine spends longer on that step.
 The run of commit 31d7f84, whose mismatch samples solved the whole 51-point sweep, spent
 1450 s on the spec rows and 1494 s in all.
 
+## Adding a block
+
+A block is a package under `src/minshunt/blocks/`. Its `__init__.py` gives the block's
+`NAME`, `PORTS`, netlist `GROUPS`, `GENERATOR_OPTIONS` (Magic generator options by device,
+where a device must differ from the defaults), and three functions: `load_sizes(path)`,
+`devices(sizes)`, which returns every device in netlist order, and
+`floorplan(sheet, cells, devices)`, which places and wires the generated cells. The netlist
+writer, the Magic runner, the device reader, the rings and the rows are shared. Add the name
+to `BLOCKS` in the registry and in the `Makefile`, and add `designs/NAME/sizes.toml` and
+`signoff/NAME.toml`.
+
 ## Repository
 
 | path | contents |
 |---|---|
-| `src/minshunt/` | the package: `limiter/circuit.py` (devices and nets), `limiter/netlist.py`, `limiter/layout*.py`, `kit.py` (the kit's files under `PDK_ROOT`), `spice.py`, `cli.py` |
-| `src/minshunt/templates/` | Jinja2 templates of the netlist and the Magic device script |
+| `src/minshunt/kit/` | the kit's files under `PDK_ROOT`, model names and device limits (`devices.py`), layers (`layers.py`) and the drawing rules with their kit rule names (`rules.py`) |
+| `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, and the Magic runner |
+| `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan) |
+| `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes files), `spice.py` (ngspice runs) and `cli.py` |
+| `src/minshunt/templates/` | Jinja2 templates shared by the blocks: the netlist and the Magic device script |
 | `designs/limiter/` | `sizes.toml` and the committed netlist |
 | `benches/limiter/` | bench decks |
 | `signoff/` | `limiter.toml`, the locked `limiter.limits.toml` and `pending` |
