@@ -46,7 +46,7 @@ def generator_values(device, options=None):
 def _cell_name(prefix, model, values):
     sizes = "_".join(f"{key}{_number(values[key])}" for key in ("w", "l", "nf") if key in values)
     text = f"{prefix}_{model.removeprefix(kit.PREFIX)}" + (f"_{sizes}" if sizes else "")
-    return text.replace(".", "p").replace("-", "m")
+    return text.replace(".", "p")
 
 
 def generator_cells(prefix, devices, options=None):

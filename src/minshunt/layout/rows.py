@@ -11,8 +11,8 @@ def resistor_offsets(cells, left, pad_bottom):
             for position, cell in enumerate(cells)]
 
 
-def resistor_row_right(cells, left, pad_bottom=0):
-    dx, _ = resistor_offsets(cells, left, pad_bottom)[-1]
+def resistor_row_right(cells, left):
+    dx, _ = resistor_offsets(cells, left, 0)[-1]
     return cells[-1].box.right + dx
 
 
