@@ -6,9 +6,9 @@ MINSHUNT = $(PYTHON) -m minshunt.cli
 # Every block, each with designs/NAME/sizes.toml and signoff/NAME.toml
 BLOCKS = limiter
 
-.PHONY: all install netlist layout update test pytest signoff clean
+.PHONY: all install tables plots netlist layout update test pytest signoff clean
 
-all: layout
+all: tables plots layout
 
 # Install the package and its Python dependencies once
 build/.installed: pyproject.toml
@@ -16,6 +16,17 @@ build/.installed: pyproject.toml
 	mkdir -p build && touch $@
 
 install: build/.installed
+
+# Device tables at tt, ss and ff, rebuilt when their code or deck changes
+TABLES = build/tables/index.json
+
+tables: $(TABLES)
+
+$(TABLES): build/.installed $(wildcard src/minshunt/tables/*.py) src/minshunt/templates/tables.spice.j2
+	$(MINSHUNT) tables --out build/tables
+
+plots: $(TABLES)
+	$(MINSHUNT) plot --tables build/tables --out build/tables/plots
 
 netlist: $(BLOCKS:%=netlist-%)
 layout: $(BLOCKS:%=layout-%)
@@ -35,10 +46,10 @@ update-%: netlist-%
 signoff-%: layout-%
 	signoff run signoff/$*.toml
 
-pytest: layout
+pytest: tables layout
 	$(PYTHON) -m pytest -v tests
 
-test: layout
+test: tables layout
 	@start=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
 	  echo "time: pytest $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@for block in $(BLOCKS); do \

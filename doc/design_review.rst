@@ -86,7 +86,8 @@ and stands as a row of ``signoff/pending``.
      - Device tables without body bias place the input pair's source too high.
      - minor
      - The tables sweep VSB at 0, 0.3 and 0.6 V.
-     - Not built yet.
+     - ``test_lookup_against_direct_operating_point`` in ``tests/test_tables.py``, at
+       VSB 0.3 V, and the planted wrong-sign VSB that it must catch.
    * - R10
      - The CI time was tight.
      - minor

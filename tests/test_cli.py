@@ -65,3 +65,17 @@ def test_makefile_builds_the_registered_blocks():
     line = re.search(r"^BLOCKS = (.*)$", (ROOT / "Makefile").read_text(), re.M)
     print(f"Makefile: {line[0] if line else 'no BLOCKS line'}")
     assert line and tuple(line[1].split()) == blocks.BLOCKS
+
+
+def test_tables_of_an_unknown_corner(tmp_path, capsys):
+    _fails(capsys, ["tables", "--out", str(tmp_path), "--corners", "tt", "nocorner"],
+           "corner 'nocorner' is not one of the model library's process corners")
+
+
+def test_plot_without_tables(tmp_path, capsys):
+    _fails(capsys, ["plot", "--tables", str(tmp_path / "none"), "--out", str(tmp_path)], "there are no tables in")
+
+
+def test_tables_with_kit_root_unset(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    _fails(capsys, ["tables", "--out", str(tmp_path), "--corners", "tt"], "PDK_ROOT is not set")

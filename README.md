@@ -36,9 +36,11 @@ its step with a message that names it.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package and, for every block, writes `build/netlist/NAME.spice` from `designs/NAME/sizes.toml`, generates one cell for each distinct device with Magic's kit generators and assembles `build/gds/NAME.gds` with klayout.db |
+| `make tables` | runs ngspice once for each process corner (tt, ss and ff, side by side) and writes the gm/ID tables of `nfet_g5v0d10v5` and `pfet_g5v0d10v5` to `build/tables/` |
+| `make plots` | draws current density and gm/gds against gm/ID from the tables, at tt, 27 °C, VDS 1.5 V and VSB 0 V, into `build/tables/plots/` |
+| `make` | builds the tables and their plots, installs the Python package and, for every block, writes `build/netlist/NAME.spice` from `designs/NAME/sizes.toml`, generates one cell for each distinct device with Magic's kit generators and assembles `build/gds/NAME.gds` with klayout.db |
 | `make update` | writes the netlists and copies each over the committed `designs/NAME/NAME.spice` |
-| `make test` | builds as `make` does, runs the pytest tests, then runs `signoff run signoff/NAME.toml` whole for every block |
+| `make test` | builds the tables and the layouts, runs the pytest tests, then runs `signoff run signoff/NAME.toml` whole for every block |
 | `make layout-limiter` | builds one block; `netlist-NAME`, `update-NAME` and `signoff-NAME` work the same way |
 
 The blocks are listed once in the `Makefile` (`BLOCKS`) and once in the registry of
@@ -48,6 +50,70 @@ message for a name that is not registered or a registered block whose folder is 
 
 `.ci/run` installs what the flow uses, runs with an empty `HOME`, prints `signoff/pending`
 and calls `make test`.
+
+## Device tables
+
+The sizing reads the transistors from tables rather than from formulas. `minshunt tables`
+writes one ngspice deck for each process corner from `src/minshunt/templates/tables.spice.j2`
+and runs the corners side by side, each in its own folder with one solver thread. A deck
+loads the kit's combined model library once and holds one single-finger instance of each
+device type at every length and finger width below. A nested `.dc` sweeps VGS inside VDS,
+and the control block repeats it at each VSB and temperature.
+
+| axis | points |
+|---|---|
+| length | 0.5, 0.6, 0.8, 1, 2, 4 and 8 µm |
+| finger width | 1, 2, 5 and 10 µm |
+| temperature | −25, 27 and 125 °C |
+| VSB | 0, 0.3 and 0.6 V |
+| VDS | 0 to 2.5 V in 100 mV steps |
+| VGS | 0 to 2.5 V in 25 mV steps |
+
+Each instance gives `id`, `gm`, `gds`, `gmbs`, `cgg`, `cgs`, `cgd`, `vth` and `vdsat`.
+Voltages are magnitudes in the device's own sense, so a pfet's VGS of 1 V has its gate 1 V
+below its source, and `cgs` and `cgd` are stored as positive capacitances (ngspice reports
+their negatives). The result is `build/tables/CORNER/MODEL.npz`, which never goes into git.
+A file that is missing, cut short, garbled, built for another kit, corner or model, or
+holding a value that is not finite stops the lookup with a message.
+
+The kit's models are binned by width and length, so the current per µm changes from one
+finger width to the next and interpolating between lengths is not accurate. The lookup
+therefore takes a table length and finger width exactly, at a table temperature, and
+interpolates only in VGS, VDS and VSB. The finger count scales the currents,
+conductances and capacitances and nothing else. From Python:
+
+    from minshunt.tables.lookup import Tables
+
+    tables = Tables("build/tables")
+    point = tables.point("sky130_fd_pr__nfet_g5v0d10v5", "ss", 125, length=4, width=2,
+                         vds=1.0, vsb=0.25, gm_id=12)
+    point.vgs, point.density, point.gain, point.ft, point.times(8).id
+
+A bias is given as exactly one of `vgs`, `gm_id` (1/V) or `density` (A/µm). For a gm/ID
+the lookup takes the crossing nearest strong inversion, since the nfet's gm/ID falls,
+rises and falls again below 0.8 V at lengths of 2 µm and more. `Tables.weakest` returns
+the corner and temperature with the least current at a VGS.
+
+The comparison with ngspice in `tests/test_tables.py` checks three 2 µm fingers at
+L = 1 µm, tt, 27 °C, VDS 1.5 V, VSB 0.3 V and a VGS of 1.0125 V, halfway between grid
+points, against one three-finger instance. Two planted bugs, the nfet and pfet tables
+stored under each other's name and VSB applied with the wrong sign, must make it fail.
+Two limits of the tables stand as listed misses in `signoff/pending`:
+
+- At ss and ff the kit scales its corner threshold shift with the instance's total width,
+  so five times a one-finger table of a 2 µm, 1 µm-long nfet falls 6.5% short of one
+  five-finger instance at ss and VGS 0.8 V, and is 6.4% over it at ff. At tt the two
+  agree exactly.
+- The nfet at lengths of 1 µm and less has a weak-inversion slope factor of 2.1 to 2.4 in
+  the kit's model, so its gm/ID stays under 1/(2·UT) at every temperature.
+
+## Tests
+
+`make test` runs the pytest tests in `tests/` and then the sign-off. A case that fails and
+cannot be mended by the project stays in the suite and is listed in `signoff/pending` as
+`misses:FUNCTION` or `misses:FUNCTION:PARAMETERS`, with its figures. A listed case runs as
+an expected failure, so it does not fail CI, and it fails once it passes, until its row
+is removed. A row that names no test case fails the run.
 
 ## Changing a size
 
@@ -163,10 +229,11 @@ to `BLOCKS` in the registry and in the `Makefile`, and add `designs/NAME/sizes.t
 | `src/minshunt/kit/` | the kit's files under `PDK_ROOT`, model names and device limits (`devices.py`), layers (`layers.py`) and the drawing rules with their kit rule names (`rules.py`) |
 | `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, and the Magic runner |
 | `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan) |
+| `src/minshunt/tables/` | the table grid, the deck runs and raw-file reader, the table files, the lookup and the plots |
 | `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes files), `spice.py` (ngspice runs) and `cli.py` |
-| `src/minshunt/templates/` | Jinja2 templates shared by the blocks: the netlist and the Magic device script |
+| `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script and the table deck |
 | `designs/limiter/` | `sizes.toml` and the committed netlist |
 | `benches/limiter/` | bench decks |
 | `signoff/` | `limiter.toml`, the locked `limiter.limits.toml` and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs that the project writes and `faults/` for planted-bug patches |
+| `tests/` | pytest tests, with `cases/` for inputs that the project writes, `faults/` for planted-bug patches and `conftest.py` for the listed misses |
 | `doc/` | `design_review.rst` |
