@@ -96,9 +96,11 @@ the corner and temperature with the least current at a VGS.
 
 The comparison with ngspice in `tests/test_tables.py` checks three 2 µm fingers at
 L = 1 µm, tt, 27 °C, VDS 1.5 V, VSB 0.3 V and a VGS of 1.0125 V, halfway between grid
-points, against one three-finger instance. Two planted bugs, the nfet and pfet tables
-stored under each other's name and VSB applied with the wrong sign, must make it fail.
-Two limits of the tables stand as listed misses in `signoff/pending`:
+points, against one three-finger instance. In a run of that test on commit c35aea7 the
+lookup and ngspice agreed within 0.001% in current and gm for both types. Two planted
+bugs, the nfet and pfet tables stored under each other's name and VSB applied with the
+wrong sign, must make it fail. Two limits of the tables stand as listed misses in
+`signoff/pending`:
 
 - At ss and ff the kit scales its corner threshold shift with the instance's total width,
   so five times a one-finger table of a 2 µm, 1 µm-long nfet falls 6.5% short of one
@@ -194,19 +196,20 @@ a fresh start and with the same confirmation, and prints no `rise`.
 
 ## Timing
 
-The times below are from one `.ci/run` of commit ceb110c on a fresh clone, pinned to two
+The times below are from one `.ci/run` of commit c35aea7 on a fresh clone, pinned to two
 cores with `taskset -c 0,1`, with an empty `HOME`. The Python packages were already in
 the interpreter's site-packages, so a new machine spends longer on that step.
 
 | part | time |
 |---|---|
 | Python packages | 5 s |
-| netlist and layout | 2 s |
-| pytest (67 tests, five decks at tt and the `dc` deck's own cases) | 28 s |
-| `signoff run`: DRC, LVS and extraction, as signoff reports them | 6 s, 1 s and 3 s |
-| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them two-point mismatch samples) | 358 s |
+| device tables (tt, ss and ff side by side) | 29 s |
+| netlist and layout | 1 s |
+| pytest (154 cases, 5 of them listed misses; the decks at tt, the table comparisons and three small table builds) | 75 s |
+| `signoff run`: DRC, LVS and extraction, as signoff reports them | 7 s, 1 s and 3 s |
+| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them two-point mismatch samples) | 373 s |
 | `signoff run`: `rebuilt` and `faults` | under 1 s and 1 s |
-| whole `.ci/run` | 396 s |
+| whole `.ci/run` | 484 s |
 
 The run of commit 31d7f84, whose mismatch samples solved the whole 51-point sweep, spent
 1450 s on the spec rows and 1494 s in all.
