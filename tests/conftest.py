@@ -1,11 +1,23 @@
-"""Listed misses"""
+"""Listed misses and planted faults"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff/pending"
+FAULTS = ROOT / "tests/faults"
+
+
+def apply_fault(folder, name):
+    """Apply the planted-bug patch tests/faults/NAME to the copy in folder."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    print(f"applying {name} to the copy in {folder}")
+    with (FAULTS / name).open() as patch:
+        subprocess.run(["patch", "-p1", "--forward"], cwd=folder, stdin=patch, check=True)
 
 
 def listed_misses(path=PENDING):

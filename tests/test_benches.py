@@ -2,19 +2,18 @@
 
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from conftest import apply_fault
 from minshunt.errors import MinshuntError
 from minshunt.spice import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/limiter"
 CASES = Path(__file__).parent / "cases"
-FAULTS = Path(__file__).parent / "faults"
 NETLIST = "../../designs/limiter/limiter.spice"
 KIT_LIBRARY = re.compile(r"^\.lib .*$", re.M)
 
@@ -193,13 +192,10 @@ def test_dc_voids_a_mismatch_point_past_the_bounds(tmp_path):
 
 def test_dc_solves_again_a_point_that_the_fallback_left(outputs, tmp_path):
     print("dc deck with the unsettled point of mismatch sample 24 planted at 3.30 V")
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH")
     for relative in ("benches/limiter/dc.spice", "designs/limiter/limiter.spice"):
         (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / relative, tmp_path / relative)
-    with (FAULTS / "dc_fallback_state.patch").open() as patch:
-        subprocess.run(["patch", "-p1", "--forward"], cwd=tmp_path, stdin=patch, check=True)
+    apply_fault(tmp_path, "dc_fallback_state.patch")
 
     # Corrected or voided both pass
     try:

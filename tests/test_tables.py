@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import apply_fault
 from minshunt.errors import MinshuntError
-from minshunt.kit import KIT
+from minshunt.kit import KIT, kit_file
 from minshunt.kit.devices import NFET_5V, PFET_5V, xhigh_po
 from minshunt.spice import read_figures, run_deck
 from minshunt.tables import store
@@ -23,7 +24,6 @@ from minshunt.tables.store import save_table, table_path
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build/tables"
-FAULTS = Path(__file__).parent / "faults"
 BOLTZMANN = 8.617333e-5
 SHORT = {NFET_5V: "nfet", PFET_5V: "pfet"}
 
@@ -56,8 +56,6 @@ echo "pfet_gm = $&pfet_gm"
 
 def _direct(folder, corner, temperature, length, width, fingers, vgs, vds, vsb):
     """{(model, quantity): value} of an ngspice operating point of fingers fingers of width."""
-    from minshunt.kit import kit_file
-
     deck = Path(folder) / f"direct_{corner}.spice"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(DIRECT_DECK.format(library=kit_file("libs.tech/combined/sky130.lib.spice"), corner=corner,
@@ -112,11 +110,7 @@ def _build_copy(tmp_path, patch=None):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     if patch:
-        if shutil.which("patch") is None:
-            pytest.fail("patch is not on PATH")
-        print(f"applying {patch} to a copy of the package")
-        with (FAULTS / patch).open() as text:
-            subprocess.run(["patch", "-p1", "--forward"], cwd=copy, stdin=text, check=True)
+        apply_fault(copy, patch)
     script = ("import minshunt, sys\n"
               f"assert minshunt.__file__.startswith({str(copy)!r}), minshunt.__file__\n"
               "from minshunt.tables.build import build_tables\n"

@@ -117,7 +117,7 @@ def read_corner(folder, grid):
             path = folder / raw_name(temperature_index, vsb_index)
             lines, vectors = read_raw(path)
             _sweep(vectors, path, grid)
-            version = next((line.split(":", 1)[1].split(",")[0].strip() for line in lines if line.startswith("Command:")), "unknown")
+            version = version or next((line.split(":", 1)[1].split(",")[0].strip() for line in lines if line.startswith("Command:")), "unknown")
             for device in instances(grid):
                 length = grid.lengths.index(device.length)
                 width = grid.widths.index(device.width)
