@@ -6,7 +6,7 @@ MINSHUNT = $(PYTHON) -m minshunt.cli
 # Every block, each with designs/NAME/sizing.json and signoff/NAME.toml
 BLOCKS = limiter
 
-.PHONY: all install tables plots size netlist draw views check layout update test pytest signoff clean
+.PHONY: all install tables plots size netlist draw views check layout update test pytest signoff report clean
 
 all: tables plots layout draw views
 
@@ -35,6 +35,7 @@ views: $(BLOCKS:%=views-%)
 layout: $(BLOCKS:%=layout-%)
 update: $(BLOCKS:%=update-%)
 signoff: $(BLOCKS:%=signoff-%)
+report: $(BLOCKS:%=report-%)
 
 # Size a block from its specification and choices into the committed sizing.json
 size-%: $(TABLES)
@@ -63,6 +64,10 @@ update-%: layout-%
 signoff-%: layout-% draw-% views-%
 	signoff run signoff/$*.toml
 
+# After a whole sign-off: the predictions beside its figures, and the datasheet with its plots
+report-%: signoff-%
+	$(MINSHUNT) report $*
+
 # Project checks of the layout
 check: layout
 	$(MINSHUNT) check guard-ring limiter
@@ -77,6 +82,7 @@ test: tables layout draw views
 	@for block in $(BLOCKS); do \
 	  start=$$(date +%s); signoff run signoff/$$block.toml; status=$$?; \
 	  echo "time: signoff run $$block $$(( $$(date +%s) - start )) s"; test $$status -eq 0 || exit 1; \
+	  $(MINSHUNT) report $$block --check || exit 1; \
 	done
 
 clean:

@@ -79,3 +79,9 @@ def test_plot_without_tables(tmp_path, capsys):
 def test_tables_with_kit_root_unset(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     _fails(capsys, ["tables", "--out", str(tmp_path), "--corners", "tt"], "PDK_ROOT is not set")
+
+
+@pytest.mark.parametrize("arguments", [["report", "limiter", "--check"], ["report", "limiter", "--only", "datasheet"]])
+def test_report_without_a_sign_off_run(tmp_path, monkeypatch, capsys, arguments):
+    monkeypatch.chdir(tmp_path)
+    _fails(capsys, arguments, "the sign-off report build/signoff/limiter/report.json is missing; run 'signoff run' first")

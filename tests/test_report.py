@@ -5,10 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from minshunt.blocks.limiter.report import Case, Run, _spread, cases, layout_area, run_report, write_report
+from minshunt.blocks.limiter.report import SIGNOFF_HEADING, Case, Run, _spread, cases, layout_area, run_report, signoff_figure, write_report
 from minshunt.errors import MinshuntError
+from minshunt.signoff_report import Report
 
 ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests/fixtures/signoff_limiter"
 SIZING = ROOT / "designs/limiter/sizing.json"
 COMMITTED = ROOT / "designs/limiter/predicted.md"
 
@@ -46,8 +48,9 @@ def test_prediction_against_simulation(report, name):
 
 
 def test_committed_report_is_the_fresh_one(report):
+    # The sign-off table needs a sign-off run, which follows the tests, so only the simulated tables are compared
     def table(text):
-        return [line for line in text.splitlines() if line.startswith("|")]
+        return [line for line in text.split(SIGNOFF_HEADING)[0].splitlines() if line.startswith("|")]
     fresh, committed = table(report[2].read_text()), table(COMMITTED.read_text())
     print(f"{len(fresh)} table lines written, {len(committed)} committed")
     assert fresh == committed
@@ -80,3 +83,31 @@ def test_run_names_its_conditions():
     assert Run("dc", "ss", -25.0, 1e4).key == "dc_ss_rs_10k_temp_-25"
     assert Run("iq", "ff", 125.0).key == "iq_ff_temp_125"
     assert Run("dc", "tt", 27.0, 1e3, samples=40).key == "dc_tt_rs_1k_temp_27_mc40"
+
+
+# The sign-off figure of a case, at the place of its run
+@pytest.mark.parametrize("name, figure", [
+    ("clamp_5v5:worst", 2.4064506899),
+    ("iq:worst", 1.1808139784e-06),
+    ("margin_3v0:worst", 76.9853),
+    ("margin_5v5:worst", 92.9908),
+    ("overshoot:typical", 0.0),
+    ("three_sigma_clamp_3v0:typical", (2.4161612739644216 - 2.3865629247955784) / 2),
+    ("crossover_3v0:typical", None),
+])
+def test_signoff_figure_of_a_case(name, figure):
+    found = {case.name: case for case in cases(json.loads(SIZING.read_text()))}
+    value = signoff_figure(found[name], Report(FIXTURE))
+    print(f"{name} at {found[name].where}: sign-off {value}")
+    assert value == (None if figure is None else pytest.approx(figure, rel=1e-9, abs=1e-15))
+
+
+def test_signoff_figure_of_the_area():
+    case = Case("area:layout", "area", "layout bounding box", 22044, None, None, "um2", simulated=29191.4)
+    assert signoff_figure(case, Report(FIXTURE)) == pytest.approx(29191.371)
+
+
+def test_signoff_figure_without_its_place_fails():
+    case = Case("clamp_5v5:x", "clamp_5v5", "ss 85 C", 2.4, Run("dc", "ss", 85.0, 1e3), None, "V")
+    with pytest.raises(MinshuntError, match="nothing for clamp_5v5 at ss rs=1k temp=85"):
+        signoff_figure(case, Report(FIXTURE))

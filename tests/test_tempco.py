@@ -95,7 +95,7 @@ def test_crossing_on_a_configuration_without_the_corner_fails(tmp_path):
 
 def test_crossing_bench_that_prints_no_figure_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    scratch = crossings.scratch_config(ROOT / "signoff/limiter.toml", tmp_path / "limiter.toml")
+    scratch = crossings.crossing_config(ROOT / "signoff/limiter.toml", tmp_path / "limiter.toml")
     monkeypatch.setitem(crossings.BENCHES, "iq", ["iq", "iq_at_3v0"])
     with pytest.raises(MinshuntError, match="the iq bench at ss_cold_low_rc_iq: no value printed for iq_at_3v0"):
         crossings.run_case(scratch, crossings.Case("ss_cold_low_rc", "iq", -25.0), tmp_path / "runs")
@@ -103,7 +103,7 @@ def test_crossing_bench_that_prints_no_figure_fails(tmp_path, monkeypatch):
 
 def test_scratch_configuration_adds_every_crossing(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    scratch = crossings.scratch_config(ROOT / "signoff/limiter.toml", tmp_path / "limiter.toml")
+    scratch = crossings.crossing_config(ROOT / "signoff/limiter.toml", tmp_path / "limiter.toml")
     names = crossings.corners_of(scratch)
     print(names)
     assert names[:4] == [name for name, *_ in crossings.CROSSINGS] and {"tt", "ss", "ff"} <= set(names)

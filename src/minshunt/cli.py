@@ -38,14 +38,35 @@ def _tree():
 
 
 def _report(arguments):
+    from minshunt.spec import Spec
+
+    datasheet = block(arguments.block).datasheet
+    design = f"designs/{arguments.block}"
+    if arguments.check:
+        report = datasheet.Report(datasheet.SIGNOFF)
+        problems = datasheet.check_datasheet(f"{design}/datasheet.md", report, Spec(datasheet.LIMITS))
+        for problem in problems:
+            print(f"minshunt: {problem}")
+        if problems:
+            raise MinshuntError(f"{design}/datasheet.md is not that of the sign-off run in {datasheet.SIGNOFF}")
+        print(f"minshunt: {design}/datasheet.md agrees with {datasheet.SIGNOFF}/report.json (inputs {report.digest()})")
+        return
+
     tree = _tree()
     report = block(arguments.block).report
-    found, breaks = report.run_report(f"designs/{arguments.block}/sizing.json", arguments.build, jobs=arguments.jobs)
-    out = report.write_report(found, breaks, arguments.out or f"designs/{arguments.block}/predicted.md", tree)
-    for case in found:
-        print(f"minshunt: {case.name} at {case.where}: predicted {case.predicted:.4g}, simulated {case.simulated:.4g} {case.unit}, "
-              f"{'within' if case.within else 'outside'}")
-    print(f"minshunt: wrote {out}")
+    signed = datasheet.signed_off_report()
+    if arguments.only in (None, "predictions"):
+        found, breaks = report.run_report(f"{design}/sizing.json", f"{arguments.build}/predictions", jobs=arguments.jobs)
+        out = report.write_report(found, breaks, f"{design}/predicted.md", tree, signed)
+        for case in found:
+            print(f"minshunt: {case.name} at {case.where}: predicted {case.predicted:.4g}, simulated {case.simulated:.4g} {case.unit}, "
+                  f"{'within' if case.within else 'outside'}")
+        print(f"minshunt: wrote {out}")
+    if arguments.only in (None, "datasheet"):
+        out, held = datasheet.build_datasheet(f"{design}/datasheet.md", f"{arguments.build}/curves", tree, jobs=arguments.jobs)
+        for point in held:
+            print(f"minshunt: {point.point} at {point.place.where}: curve {point.curve:.6g}, sign-off {point.signoff:.6g} {point.unit}")
+        print(f"minshunt: wrote {out} and its plots")
 
 
 def _draw(arguments):
@@ -151,10 +172,11 @@ def main(argv=None):
     size.add_argument("--out", help="sizing file, designs/BLOCK/sizing.json unless given")
     size.set_defaults(run=_size)
 
-    report = commands.add_parser("report", help="simulate the schematic and write the predictions against it")
+    report = commands.add_parser("report", help="after sign-off, write the predictions against simulation and the datasheet")
     report.add_argument("block")
     report.add_argument("--build", default="build/report/limiter", help="folder for the runs")
-    report.add_argument("--out", help="report file, designs/BLOCK/predicted.md unless given")
+    report.add_argument("--only", choices=("predictions", "datasheet"), help="write one of the two")
+    report.add_argument("--check", action="store_true", help="check the committed datasheet against the sign-off report, and run nothing")
     report.add_argument("--jobs", type=int, default=2)
     report.set_defaults(run=_report)
 

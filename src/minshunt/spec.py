@@ -68,6 +68,9 @@ class Row:
     high: float
     temperatures: tuple
     rs: tuple
+    unit: str = ""
+    about: str = ""
+    stretch: bool = False
 
 
 class Spec:
@@ -117,7 +120,8 @@ class Spec:
         temperatures = tuple(float(value) for value in (temperatures if isinstance(temperatures, list) else [temperatures]))
         rs = at.get("rs", [])
         rs = tuple(quantity(value, f"{where} rs") for value in (rs if isinstance(rs, list) else [rs]))
-        return Row(name, str(table.get("figure", "")), low, high, temperatures, rs)
+        return Row(name, str(table.get("figure", "")), low, high, temperatures, rs, str(table.get("unit", "")),
+                   str(table.get("about", "")), table.get("stretch") is True)
 
     def row(self, name):
         if name not in self.rows:

@@ -73,4 +73,7 @@ class Sheet:
         self.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, y)))
 
     def write(self, path):
-        self.layout.write(str(path))
+        # Write no timestamps, so that the same sizes give the same bytes
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)

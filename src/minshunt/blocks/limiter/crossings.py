@@ -36,9 +36,9 @@ class Case:
         return f"{self.corner}_{self.bench}" + (f"_{self.rs}" if self.rs else "")
 
 
-def scratch_config(config, out):
-    """A copy of the sign-off configuration with the crossings added as corners, and without its
-    rebuilt views and faults, which a design run has no use for."""
+def scratch_config(config, out, added, title):
+    """A copy of the sign-off configuration with the added lines, and without its rebuilt views and
+    faults, which a design run has no use for."""
     text = Path(config).read_text()
     kept, skipping = [], False
     for line in text.splitlines():
@@ -46,15 +46,19 @@ def scratch_config(config, out):
             skipping = bool(KEPT.match(line))
         if not skipping:
             kept.append(line)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"# {title}\n" + "\n".join(kept) + "\n" + "\n".join(added) + "\n")
+    return out
+
+
+def crossing_config(config, out):
+    """The sign-off configuration with the crossings added as corners."""
     corners = []
     for name, process, vdd, temperature, res, cap, _ in CROSSINGS:
         corners += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd:g}", f"temp = {temperature:g}",
                     f'res = "{res}"', f'cap = "{cap}"', 'params = {vref = 1.2, cload = "1n"}']
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("# Crossings of the limiter, a design run's configuration written by minshunt crossings limiter\n"
-                   + "\n".join(kept) + "\n" + "\n".join(corners) + "\n")
-    return out
+    return scratch_config(config, out, corners, "Crossings of the limiter, a design run's configuration written by minshunt crossings limiter")
 
 
 def corners_of(config):
@@ -96,7 +100,7 @@ def cases():
 
 def run_crossings(config, folder, jobs=2):
     folder = Path(folder)
-    scratch = scratch_config(config, folder / "limiter.toml")
+    scratch = crossing_config(config, folder / "limiter.toml")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return scratch, list(zip(cases(), pool.map(lambda case: run_case(scratch, case, folder / "runs"), cases())))
 

@@ -12,9 +12,11 @@ import klayout.db as db
 from minshunt.blocks.limiter.loopbreak import loop_breaks
 from minshunt.blocks.limiter.sizing import greatest, least
 from minshunt.errors import MinshuntError
+from minshunt.signoff_report import Place
 from minshunt.spice import read_figures, signoff_sim, single_log
 
 CONFIG = "signoff/limiter.toml"
+SIGNOFF_HEADING = "## Predictions against the sign-off figures"
 TYPICAL = ("tt", 27.0)
 
 # Allowed disagreement: a ratio for most figures, volts for the clamp
@@ -209,8 +211,50 @@ def run_report(sizing_path, folder, config=CONFIG, gds="build/gds/limiter.gds", 
     return found, breaks
 
 
-def write_report(found, breaks, out, tree):
-    """predicted.md from the cases and the loop breaks."""
+# The sign-off row of each predicted figure, and which printed value of a run it is
+SIGNOFF_ROWS = {
+    "clamp_3v0": ("clamp_3v0", 0), "clamp_5v5": ("clamp_5v5", 0), "rise": ("rise", 0), "iq": ("quiescent", 0),
+    "margin_3v0": ("phase_margin", 0), "margin_5v5": ("phase_margin", 1), "overshoot": ("step_overshoot", 0),
+    "three_sigma_clamp_3v0": ("clamp_3v0_mc", None), "three_sigma_clamp_5v5": ("clamp_5v5_mc", None), "area": ("area", 0),
+}
+
+
+def signoff_figure(case, report):
+    """The figure that signoff reported for a case on the extracted netlist, or None for one that it does not judge.
+
+    A mismatch row's values are its mean -3 sigma and mean +3 sigma, so its 3 sigma is half their span."""
+    if case.figure not in SIGNOFF_ROWS:
+        return None
+    row, index = SIGNOFF_ROWS[case.figure]
+    if case.run is None:
+        values = [value.value for value in report.row_values(row)]
+    else:
+        rs = _ohms(case.run.rs) if case.run.rs is not None else None
+        values = report.at(row, Place(case.run.corner, case.run.temp, rs))
+    if index is None:
+        if len(values) != 2:
+            raise MinshuntError(f"the sign-off values of {row} at {case.where} are not a pair")
+        return (max(values) - min(values)) / 2
+    return values[index] if len(values) > 1 else values[0]
+
+
+def signoff_table(found, report):
+    """Each case beside the figure that signoff reported at the same place."""
+    lines = ["| case | where | predicted | schematic | sign-off | sign-off / predicted |", "|---|---|---|---|---|---|"]
+    for case in found:
+        figure = signoff_figure(case, report)
+        if figure is None:
+            lines.append(f"| {case.name} | {case.where} | {case.predicted:.4g} {case.unit} | {case.simulated:.4g} {case.unit} | "
+                         "not a sign-off figure | |")
+            continue
+        compared = Case(case.name, case.figure, case.where, case.predicted, case.run, case.read, case.unit, figure)
+        lines.append(f"| {case.name} | {case.where} | {case.predicted:.4g} {case.unit} | {case.simulated:.4g} {case.unit} | "
+                     f"{figure:.4g} {case.unit} | {compared.agreement} |")
+    return lines
+
+
+def write_report(found, breaks, out, tree, report=None):
+    """predicted.md from the cases and the loop breaks, and with a sign-off report, the extracted figures beside them."""
     lines = [
         "# Limiter predictions against simulation",
         "",
@@ -238,5 +282,14 @@ def write_report(found, breaks, out, tree):
     for label, found_break in zip(("1 kohm, source 5.5 V", "10 kohm, source 3.0 V"), breaks):
         lines.append(f"| {label} | {found_break.pin_crossover / 1e3:.1f} kHz | {found_break.gate_crossover / 1e3:.1f} kHz | "
                      f"{found_break.pin_margin:.1f} deg | {found_break.gate_margin:.1f} deg |")
+    if report is not None:
+        lines += [
+            "",
+            SIGNOFF_HEADING,
+            "",
+            f"The sign-off column is read from `build/signoff/limiter/report.json` of the run with the inputs {report.digest()},",
+            "on the netlist extracted from the layout. signoff does not judge the crossover, so it has no figure there.",
+            "",
+        ] + signoff_table(found, report)
     Path(out).write_text("\n".join(lines) + "\n")
     return Path(out)
