@@ -44,13 +44,15 @@ its step with a message that names it.
 | `make` | builds the tables and their plots, installs the Python package and, for every block, generates one cell for each distinct device with Magic's kit generators from `designs/NAME/sizing.json`, assembles `build/gds/NAME.gds` with klayout.db, and draws and netlists the schematics (`make draw`) |
 | `make draw` | writes the schematic, symbol and bench schematics of every block to `build/draw/NAME/`, netlists them with xschem into `build/netlist/NAME.spice` and `build/benches/NAME/`, and draws `build/draw/NAME/NAME.png` |
 | `make size` | sizes every block from its specification, conditions, choices and the tables into `designs/NAME/sizing.json` |
-| `minshunt report limiter` | simulates the predictions of `sizing.json` on the schematic netlist and writes `designs/limiter/predicted.md` |
+| `make report` | runs `signoff run` whole for every block, then `minshunt report NAME` |
+| `minshunt report limiter` | after a whole sign-off that passed, simulates the predictions of `sizing.json` on the schematic netlist and writes `designs/limiter/predicted.md` with the sign-off figures beside them, then runs the datasheet curves and writes `designs/limiter/datasheet.md` and its plots; `--only predictions` or `--only datasheet` writes one |
+| `minshunt report limiter --check` | checks the committed datasheet against `build/signoff/limiter/report.json` and the current build, and runs nothing |
 | `make update` | draws the views and writes the LEF and model again, and copies each over its committed copy in `designs/NAME/` and `benches/NAME/` |
 | `minshunt tempco limiter` | runs the schematic netlist at tt with and without the `res_xhigh_po` card's temperature coefficients and writes `designs/limiter/tempco.md` |
 | `minshunt crossings limiter` | runs each bench once at the crossings of the specification's ranges on the extracted netlist and writes `doc/limiter_crossings.rst`; outside CI |
 | `make views` | writes the LEF of every block from its layout, fits its Verilog-A model to ngspice runs of its netlist and compiles it with OpenVAF, into `build/views/` |
 | `make check` | runs the guard-ring check on the limiter's layout |
-| `make test` | builds the tables, the layouts and the schematics, runs the pytest tests and the guard-ring check, then runs `signoff run signoff/NAME.toml` whole for every block |
+| `make test` | builds the tables, the layouts and the schematics, runs the pytest tests and the guard-ring check, then runs `signoff run signoff/NAME.toml` whole for every block and checks its datasheet against the run |
 | `make layout-limiter` | builds one block; `netlist-NAME`, `update-NAME` and `signoff-NAME` work the same way |
 
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` means that the
@@ -184,12 +186,13 @@ and a missing row, a garbled file or a missing choice stops it too. Nothing is w
 
 1. Run `make size`, then `make update`, which rewrites the schematic, the symbol, the bench
    schematics and their netlists.
-2. Run `minshunt report limiter`. It simulates each prediction on the schematic netlist with
-   `signoff sim --schematic`, at tt and 27 °C and where the prediction is worst, the 3σ
-   over 40 mismatch samples at tt, and the loop broken at the pin and at the shunt gate, and
-   writes `designs/limiter/predicted.md`.
+2. Run `make report`. After the sign-off, `minshunt report limiter` simulates each prediction
+   on the schematic netlist with `signoff sim --schematic`, at tt and 27 °C and where the
+   prediction is worst, the 3σ over 40 mismatch samples at tt, and the loop broken at the pin
+   and at the shunt gate. It writes `designs/limiter/predicted.md` with the sign-off figure of
+   each case beside it, and then the datasheet (see [Datasheet](#datasheet)).
 3. Record the tt figures again in `tests/test_benches.py`, and commit the choices with
-   `sizing.json`, the netlist and the report.
+   `sizing.json`, the netlist, the report and the datasheet with its plots.
 
 `tests/test_sizing.py` fails while the committed `sizing.json` differs from a fresh run, and
 `tests/test_report.py` while a simulation lies more than a factor of 1.5 from its prediction
@@ -364,6 +367,42 @@ within 20%, and the settled clamp of the step within 10 mV with the overshoot wi
 of 1.5. The `dc` deck confirms its points by `VB` and the gate, which are inner nets of the
 cell, so the test's wrapper gives the model the divided `VREC` for both.
 
+## Datasheet
+
+`designs/limiter/datasheet.md` is written by `minshunt report limiter` after a whole
+`signoff run` that ended in `SIGNOFF PASS`, and only from a `report.json` whose inputs are
+the files of the current build. It gives the ports, the operating conditions and corners,
+each row of the specification with its worst figure, where it was worst, its margin to the
+nearer limit and its range, the figures with the resistors' temperature coefficients copied
+from `designs/limiter/tempco.md`, and six plots in `designs/limiter/plots/`:
+
+| plot | curves |
+|---|---|
+| `clamp_tt.png`, `clamp_ss.png`, `clamp_ff.png` | `VREC` against the open-circuit source from 0 V to 5.5 V, and over 3.0 V to 5.5 V, at each temperature and source resistance |
+| `step.png` | the steps of the source to 5.5 V and to 3.0 V, where the step overshoot is worst |
+| `ask.png` | the re-arm after a one-bit pause, where its overshoot is worst |
+| `loop.png` | loop gain and phase at the pin, where the phase margin is least and at tt, 27 °C and 1 kΩ |
+
+The curves come from the decks in `benches/limiter/datasheet/`, which repeat the sign-off
+benches and write their waveforms with `wrdata`. They run with `signoff sim` on the extracted
+netlist from a scratch configuration in `build/report/limiter/curves/`. The clamp deck sweeps
+the source from 3.0 V to 5.5 V exactly as the `dc` bench does, then from 0 V to 3.0 V. Points
+read from each curve are held against the figures that `signoff` reported at the same place:
+the clamp at 3.0 V and 5.5 V and the settled and overshoot voltages within 1 mV, the rise and
+the phase margin within 1%. A curve that misses stops the command, and the datasheet lists
+every held point. The rise is held because the clamp of one corner and temperature often lies
+within 1 mV of another's, and a curve run at the wrong place would pass on the clamp alone.
+
+`make test` runs `minshunt report limiter --check` after the sign-off. It fails when the
+datasheet names another run's inputs, when a figure of its specification table or a held
+sign-off figure differs from the fresh report, when its copy of the `tempco.md` table differs,
+or when a plot of a corner that the specification names is missing. After a change that moves
+an input of the sign-off, run `make report` and commit the datasheet, its plots and
+`predicted.md`. The GDS is written without timestamps, so the same sizes give the same inputs
+on every machine. `tests/test_datasheet.py` writes a datasheet from a copy of a sign-off
+run's output in `tests/fixtures/signoff_limiter/` and from curves made from its figures, and
+changes copies of them to make each check fail.
+
 ## Resistor coefficients and crossings
 
 ngspice drops the temperature coefficients of the kit's `res_xhigh_po` card, so every current
@@ -448,7 +487,7 @@ where a device must differ from the defaults), the functions `load_sizes(path)`,
 `devices(sizes)`, which returns every device in netlist order,
 `floorplan(sheet, cells, devices)`, which places and wires the generated cells, and
 `sizing(limits, conditions, choices, tables)`, which returns what `sizing.json` holds, a
-`drawing` module for `minshunt draw` and a `report` module for `minshunt report`. The netlist writer, the Magic runner, the device
+`drawing` module for `minshunt draw`, and `report` and `datasheet` modules for `minshunt report`. The netlist writer, the Magic runner, the device
 reader, the rings and the rows are shared. Add the name to `BLOCKS` in the registry and in the
 `Makefile`, and add `designs/NAME/` with `conditions.toml` and `choices.toml`, and
 `signoff/NAME.toml`.
@@ -459,13 +498,13 @@ reader, the rings and the rows are shared. Add the name to `BLOCKS` in the regis
 |---|---|
 | `src/minshunt/kit/` | the kit's files under `PDK_ROOT`, model names and device limits (`devices.py`), the resistor, capacitor and mismatch figures read from its model cards (`cards.py`), layers (`layers.py`) and the drawing rules with their kit rule names (`rules.py`) |
 | `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, and the Magic runner |
-| `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks and the prediction report) |
+| `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks, the prediction report and the datasheet) |
 | `src/minshunt/tables/` | the table grid, the deck runs and raw-file reader, the table files, the lookup and the plots |
 | `src/minshunt/checks/` | the guard-ring check |
-| `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs) and `cli.py` |
+| `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs), `signoff_report.py` (a sign-off run's report and values) and `cli.py` |
 | `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`) and the limiter's bench decks (`limiter/`) |
-| `designs/limiter/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist, LEF, Verilog-A model and `predicted.md` |
-| `benches/limiter/` | the generated bench schematics and their decks |
+| `designs/limiter/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist, LEF, Verilog-A model, `predicted.md`, `tempco.md`, `datasheet.md` and `plots/` |
+| `benches/limiter/` | the generated bench schematics and their decks, and the datasheet's curve decks (`datasheet/`) |
 | `signoff/` | `limiter.toml`, the locked `limiter.limits.toml` and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs that the project writes, `faults/` for planted-bug patches and `conftest.py` for the listed misses |
-| `doc/` | `design_review.rst` |
+| `tests/` | pytest tests, with `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere (a sign-off run's output), `faults/` for planted-bug patches and `conftest.py` for the listed misses |
+| `doc/` | `design_review.rst`, `limiter_crossings.rst` and `release_notes_1.rst` |
