@@ -8,6 +8,9 @@ capacitors couple fast changes of `VREC` to the shunt gate, so the loop is a
 proportional-integral controller that stays stable from 1 kOhm to 10 kOhm of source
 resistance.
 
+Release 1 holds the limiter, signed off with its hand-over views and datasheet, and
+`doc/release_notes_1.rst` gives its figures and the rows that stand open.
+
 ## Installing
 
 The flow runs on Linux with Python 3.11 or newer. Install the package and its Python
