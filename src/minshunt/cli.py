@@ -54,8 +54,8 @@ def _report(arguments):
 
     tree = _tree()
     report = block(arguments.block).report
-    signed = datasheet.signed_off_report()
     if arguments.only in (None, "predictions"):
+        signed = datasheet.signed_off_report()
         found, breaks = report.run_report(f"{design}/sizing.json", f"{arguments.build}/predictions", jobs=arguments.jobs)
         out = report.write_report(found, breaks, f"{design}/predicted.md", tree, signed)
         for case in found:

@@ -11,7 +11,7 @@ import numpy as np
 
 from minshunt.blocks.limiter.crossings import scratch_config
 from minshunt.errors import MinshuntError
-from minshunt.signoff_report import Place, Report
+from minshunt.signoff_report import Place, Report, place_of
 from minshunt.spec import Spec
 from minshunt.spice import read_figures, signoff_sim
 
@@ -66,6 +66,15 @@ def margin(row, value):
     return min(value - row.low, row.high - value)
 
 
+def nearest_limit(row, values):
+    """The first of the values with the least margin."""
+    worst = values[0]
+    for value in values[1:]:
+        if margin(row, value.value) < margin(row, worst.value):
+            worst = value
+    return worst
+
+
 def _limit_words(row, scale, unit):
     if math.isfinite(row.low) and math.isfinite(row.high):
         return f"{row.low / scale:g} to {row.high / scale:g} {unit}"
@@ -92,10 +101,7 @@ def summarize(report, spec):
     found = []
     for row in spec.rows.values():
         values = report.row_values(row.name)
-        worst = values[0]
-        for value in values[1:]:
-            if margin(row, value.value) < margin(row, worst.value):
-                worst = value
+        worst = nearest_limit(row, values)
         figure = report.figure(row.name)
         if not math.isclose(worst.value, figure, rel_tol=1e-9, abs_tol=1e-15):
             raise MinshuntError(f"the report's figure of {row.name}, {figure:.6g}, is not its worst value, {worst.value:.6g}")
@@ -187,12 +193,7 @@ def curve_config(config, out):
 
 def worst_place(report, spec, row):
     """Where a row's value lies nearest its limits."""
-    limits = spec.row(row)
-    values = report.row_values(row)
-    worst = values[0]
-    for value in values[1:]:
-        if margin(limits, value.value) < margin(limits, worst.value):
-            worst = value
+    worst = nearest_limit(spec.row(row), report.row_values(row))
     if worst.place is None:
         raise MinshuntError(f"the worst value of {row} has no place: {worst.where}")
     return worst.place
@@ -647,8 +648,6 @@ _HELD = re.compile(r"^\| (?P<plot>\S+) \| (?P<where>[^|]+) \| (?P<point>[^|]+) \
 
 
 def _check_held(line, report):
-    from minshunt.signoff_report import place_of
-
     match = _HELD.match(line)
     if not match:
         return [f"the held point '{line}' can't be read"]
