@@ -33,6 +33,12 @@ def test_run_deck_bins_a_multi_finger_device_by_its_finger_width(tmp_path):
     assert _binned_by_finger(*_currents(run_deck(DECK, tmp_path / "run")))
 
 
+def test_a_start_up_folder_named_relative_to_the_caller_is_read(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    print(f"running {DECK.name} through run_deck with the start-up file in ./init, away from the deck's folder")
+    assert _binned_by_finger(*_currents(run_deck(DECK, "init")))
+
+
 def test_run_without_the_kit_start_up_file_is_caught(tmp_path):
     copy = copy_package(tmp_path / "copy", "spiceinit_dropped.patch")
     script = ("import minshunt\n"

@@ -17,7 +17,9 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep
 def kit_spiceinit(folder):
     """Write the kit's ngspice start-up file into folder, with one solver thread."""
     source = kit_file("libs.tech/combined/spinit")
-    folder = Path(folder)
+    # ngspice runs in the deck's folder and reads SPICE_USERINIT_DIR from there, so a relative
+    # folder would be missed and the run would go on without the kit's compatibility mode
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(source.read_text() + "set num_threads=1\n")
     return folder
