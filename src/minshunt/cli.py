@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from minshunt.blocks import block
 from minshunt.errors import MinshuntError
@@ -121,15 +122,30 @@ def _tempco(arguments):
 
 
 def _crossings(arguments):
+    from minshunt.blocks.limiter.sizing import Conditions
+
     crossings = block(arguments.block).crossings
+    ceiling = Conditions(f"designs/{arguments.block}/conditions.toml").ceiling
     scratch, results = crossings.run_crossings(f"signoff/{arguments.block}.toml", f"{arguments.build}/crossings/{arguments.block}",
-                                               jobs=arguments.jobs)
+                                               ceiling, jobs=arguments.jobs)
     path, misses = crossings.write_crossings(results, f"signoff/{arguments.block}.limits.toml",
-                                             arguments.out or f"doc/{arguments.block}_crossings.rst", _tree())
+                                             arguments.out or f"doc/{arguments.block}_crossings.rst", ceiling, _tree())
     print(f"minshunt: ran {len(results)} cases from {scratch}")
     for case, text in misses:
         print(f"minshunt: {case.key} misses {text}")
     print(f"minshunt: wrote {path}")
+
+
+def _ceiling(arguments):
+    ceiling = block(arguments.block).ceiling
+    folder = Path(arguments.build) / "ceiling" / arguments.block
+    runs, chosen, deviations = ceiling.study(f"signoff/{arguments.block}.toml", f"signoff/{arguments.block}.limits.toml",
+                                             arguments.signoff or f"build/signoff/{arguments.block}", folder / "runs", jobs=arguments.jobs)
+    lines = [f"Time-step ceiling of the {arguments.block}'s transients, run by minshunt ceiling {arguments.block} on {_tree()}", ""]
+    lines += ceiling.table(runs, chosen, deviations)
+    (folder / "study.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"minshunt: wrote {folder / 'study.md'}")
 
 
 def _netlist(arguments):
@@ -214,6 +230,13 @@ def main(argv=None):
     crossings.add_argument("--out", help="report file, doc/BLOCK_crossings.rst unless given")
     crossings.add_argument("--jobs", type=int, default=2)
     crossings.set_defaults(run=_crossings)
+
+    ceiling = commands.add_parser("ceiling", help="run the transient benches at each time-step ceiling and choose the largest that moves no figure")
+    ceiling.add_argument("block")
+    ceiling.add_argument("--signoff", help="the sign-off run whose worst places are studied, build/signoff/BLOCK unless given")
+    ceiling.add_argument("--build", default="build")
+    ceiling.add_argument("--jobs", type=int, default=2)
+    ceiling.set_defaults(run=_ceiling)
 
     netlist = commands.add_parser("netlist", help="write the block's SPICE netlist from its sizes")
     netlist.add_argument("block")

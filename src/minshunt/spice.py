@@ -9,8 +9,10 @@ from pathlib import Path
 
 from minshunt.errors import MinshuntError
 from minshunt.kit import kit_file
+from minshunt.spec import quantity
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+_TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)[ \t]*$", re.M)
 _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open input file|no such vector", re.M)
 
 
@@ -103,3 +105,19 @@ def single_log(out, bench):
     if len(logs) != 1:
         raise MinshuntError(f"signoff sim left {len(logs)} run logs of {bench} in {out}, not one")
     return logs[0].read_text()
+
+
+def nanoseconds(ceiling):
+    return f"{ceiling * 1e9:g}n"
+
+
+def ceilings_of(deck):
+    """The ceiling of every transient analysis in a deck's text, in seconds."""
+    return [quantity(value, "the ceiling of a tran line") for _, value in _TRAN.findall(deck)]
+
+
+def with_ceiling(deck, ceiling):
+    """A deck's text with the ceiling of every transient analysis set. A deck with no such line fails."""
+    if not _TRAN.search(deck):
+        raise MinshuntError("the deck has no 'tran TSTEP TSTOP TSTART TMAX' line whose ceiling could be set")
+    return _TRAN.sub(lambda match: match[1] + nanoseconds(ceiling), deck)

@@ -1,4 +1,5 @@
 * limiter re-arm response for the datasheet
+* Written by minshunt draw limiter from designs/limiter/conditions.toml. Do not edit: 'make update' rewrites it.
 xdut vrec ref 0 limiter
 vsrc src 0 pwl(0 {vdd} {tpause} {vdd} {tpause+tedge} 0 {tpause+tbit} 0 {tpause+tbit+tedge} {vdd} {tpause+tbit+trun} {vdd})
 rsrc src vrec {rs}

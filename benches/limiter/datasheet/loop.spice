@@ -1,4 +1,5 @@
 * limiter loop gain for the datasheet
+* Written by minshunt draw limiter from designs/limiter/conditions.toml. Do not edit: 'make update' rewrites it.
 xdut vrec ref 0 limiter
 vsrc src 0 {vlow}
 rsrc src net {rs}

@@ -1,4 +1,5 @@
 * limiter step responses for the datasheet
+* Written by minshunt draw limiter from designs/limiter/conditions.toml. Do not edit: 'make update' rewrites it.
 xdut vrec ref 0 limiter
 vsrc src 0 pwl(0 0 {tdelay} 0 {tdelay+tedge} {vstep} {trun} {vstep})
 rsrc src vrec {rs}

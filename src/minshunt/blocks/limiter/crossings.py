@@ -8,7 +8,7 @@ from pathlib import Path
 
 from minshunt.errors import MinshuntError
 from minshunt.spec import Spec
-from minshunt.spice import read_figures, signoff_sim, single_log
+from minshunt.spice import ceilings_of, nanoseconds, read_figures, signoff_sim, single_log
 
 # Crossings that the ranges allow beyond the locked corners: transistors against resistors and
 # capacitors, and the hot and cold ends with the source held at the low end of its range
@@ -22,6 +22,7 @@ RS = ("1k", "10k")
 BENCHES = {"dc": ["vclamp_3v0", "vclamp_5v5", "rise"], "iq": ["iq"], "step": ["overshoot", "vfinal"],
            "ask": ["overshoot", "vfinal"], "stb": ["pm"]}
 KEPT = re.compile(r"^\[\[(rebuilt|fault)\]\]")
+TRANSIENTS = ("step", "ask")
 
 
 @dataclass(frozen=True)
@@ -98,7 +99,21 @@ def cases():
     return found
 
 
-def run_crossings(config, folder, jobs=2):
+def check_ceiling(ceiling, benches="benches/limiter"):
+    """Stop unless every transient of the committed bench decks runs with the ceiling of the conditions."""
+    for bench in TRANSIENTS:
+        deck = Path(benches) / f"{bench}.spice"
+        if not deck.is_file():
+            raise MinshuntError(f"the bench deck {deck} is missing")
+        found = ceilings_of(deck.read_text())
+        if not found or any(abs(value - ceiling) > 1e-6 * ceiling for value in found):
+            shown = ", ".join(nanoseconds(value) for value in found) or "none"
+            raise MinshuntError(f"{deck} runs with the ceilings {shown}, not the {nanoseconds(ceiling)} of the conditions; "
+                                f"run 'make update'")
+
+
+def run_crossings(config, folder, ceiling, jobs=2):
+    check_ceiling(ceiling)
     folder = Path(folder)
     scratch = crossing_config(config, folder / "limiter.toml")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -115,7 +130,7 @@ def _limits(spec):
     return found
 
 
-def write_crossings(results, limits, out, tree="an unnamed tree"):
+def write_crossings(results, limits, out, ceiling, tree="an unnamed tree"):
     """doc/limiter_crossings.rst from the runs: each case with its command and figures, and each row it misses."""
     bounds = _limits(Spec(limits))
     described = {name: words for name, *_, words in CROSSINGS}
@@ -127,7 +142,8 @@ def write_crossings(results, limits, out, tree="an unnamed tree"):
         "These runs pair them the other way, and hold the source at the low end of its range at the hot",
         "and cold ends. Each case ran one bench once with ``signoff sim`` on the extracted netlist, from",
         f"the scratch configuration that ``minshunt crossings limiter`` wrote on {tree}. This is a",
-        "design run, not a sign-off.",
+        f"design run, not a sign-off. The transients ran with a time-step ceiling of {nanoseconds(ceiling)}s, as",
+        "the conditions of the limiter give it.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

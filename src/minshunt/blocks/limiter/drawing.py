@@ -10,6 +10,7 @@ from minshunt.schematic import PINS, Page, Xschem, tidy_netlist
 from minshunt.templates import render
 
 BENCHES = ("dc", "iq", "step", "ask", "stb")
+CURVES = ("clamp", "step", "ask", "loop")
 SYMBOL = "limiter.sym"
 INCLUDE = ".include ../../designs/limiter/limiter.spice"
 
@@ -136,10 +137,21 @@ def bench_parts(name, conditions):
     raise MinshuntError(f"the limiter has no bench '{name}'; its benches are {', '.join(BENCHES)}")
 
 
+def _values(conditions):
+    """The conditions as the bench templates print them."""
+    return dict(source_low=f"{conditions.source_low:g}", hold=f"{conditions.hold:g}", bit_rate=f"{conditions.bit_rate:.6g}",
+                run=f"{conditions.run * 1e6:g}u", window=f"{conditions.window * 1e6:g}u", ceiling=f"{conditions.ceiling * 1e9:g}n")
+
+
 def bench_text(name, conditions):
-    return render(f"limiter/{name}.spice.j2", source_low=f"{conditions.source_low:g}", hold=f"{conditions.hold:g}",
-                  bit_rate=f"{conditions.bit_rate:.6g}", run=f"{conditions.run * 1e6:g}u", window=f"{conditions.window * 1e6:g}u",
-                  bit_rate_text=f"{conditions.bit_rate / 1e3:g} kbit/s", run_text=f"{conditions.run * 1e6:g} us")
+    return render(f"limiter/{name}.spice.j2", **_values(conditions), bit_rate_text=f"{conditions.bit_rate / 1e3:g} kbit/s",
+                  run_text=f"{conditions.run * 1e6:g} us")
+
+
+def curve_text(name, conditions, source):
+    """A datasheet curve deck, which repeats its sign-off bench and writes the waveform."""
+    return render(f"limiter/datasheet/{name}.spice.j2", **_values(conditions),
+                  note=f"Written by minshunt draw limiter from {source}. Do not edit: 'make update' rewrites it.")
 
 
 def bench_page(name, conditions, source):
@@ -168,6 +180,9 @@ def draw(sizing, conditions, out):
     written = {"limiter.sch": limiter_page(sizes, "designs/limiter/sizing.json").render(), SYMBOL: symbol_text("designs/limiter/sizing.json")}
     for name in BENCHES:
         written[f"{name}.sch"] = bench_page(name, conditions, "designs/limiter/conditions.toml").render()
+    for name in CURVES:
+        written[f"datasheet/{name}.spice"] = curve_text(name, conditions, "designs/limiter/conditions.toml")
+    (out / "datasheet").mkdir(exist_ok=True)
     for file, text in written.items():
         (out / file).write_text(text)
     return [out / file for file in written]
@@ -185,6 +200,8 @@ def views(build="build"):
     for name in BENCHES:
         found[drawn / f"{name}.sch"] = Path(f"benches/limiter/{name}.sch")
         found[build / "benches" / "limiter" / f"{name}.spice"] = Path(f"benches/limiter/{name}.spice")
+    for name in CURVES:
+        found[drawn / "datasheet" / f"{name}.spice"] = Path(f"benches/limiter/datasheet/{name}.spice")
     return found
 
 

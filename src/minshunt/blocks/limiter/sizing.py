@@ -79,6 +79,7 @@ class Conditions:
         self.bit_rate = number(tables.get("pause"), "bit_rate", f"{where} [pause]")
         self.run = number(tables.get("transient"), "run", f"{where} [transient]")
         self.window = number(tables.get("transient"), "window", f"{where} [transient]")
+        self.ceiling = number(tables.get("transient"), "ceiling", f"{where} [transient]")
 
 
 def _over(what, value, limit, unit, where, scale=1.0):

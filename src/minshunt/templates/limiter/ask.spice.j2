@@ -9,7 +9,7 @@
 
 .control
 set num_threads=1
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 {{ ceiling }}
 meas tran settled avg v(vrec) from=$&tsettled to=$&tstop
 meas tran peak max v(vrec) from=$&treturn to=$&tstop
 let vfinal = settled
