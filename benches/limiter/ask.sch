@@ -32,7 +32,7 @@ C {code_shown.sym} 500 -100 0 0 {name=deck only_toplevel=false value="* limiter 
 
 .control
 set num_threads=1
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 100n
 meas tran settled avg v(vrec) from=$&tsettled to=$&tstop
 meas tran peak max v(vrec) from=$&treturn to=$&tstop
 let vfinal = settled

@@ -36,7 +36,7 @@ set num_threads=1
 * step to vdd
 alterparam vstep = $&vtop
 reset
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 100n
 meas tran settled avg v(vrec) from=$&tsettled to=$&tstop
 meas tran peak max v(vrec) from=$&tstart to=$&tstop
 let vfinal = settled
@@ -46,7 +46,7 @@ print vfinal overshoot
 * step to vlow, where a start-up can stop below the clamp
 alterparam vstep = $&vbottom
 reset
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 100n
 meas tran settled avg v(vrec) from=$&tsettled to=$&tstop
 meas tran peak max v(vrec) from=$&tstart to=$&tstop
 let vfinal = settled

@@ -17,7 +17,7 @@ set wr_vecnames
 
 * the peak search and the settled window, for the reader of the curves
 print tstart tsettled tstop
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 100n
 wrdata ask.txt v(src) v(vrec)
 let points = length(v(vrec))
 print points

@@ -21,7 +21,7 @@ print tstart tsettled tstop
 * step to vdd
 alterparam vstep = $&vtop
 reset
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 100n
 wrdata step_high.txt v(src) v(vrec)
 let points = length(v(vrec))
 print points
@@ -29,7 +29,7 @@ print points
 * step to vlow
 alterparam vstep = $&vbottom
 reset
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 100n
 wrdata step_low.txt v(src) v(vrec)
 let points = length(v(vrec))
 print points
