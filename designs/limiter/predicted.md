@@ -1,6 +1,6 @@
 # Limiter predictions against simulation
 
-Written by `minshunt report limiter` on the tree of commit 83b128c, from `designs/limiter/sizing.json`.
+Written by `minshunt report limiter` on the tree of commit bdac6c3, from `designs/limiter/sizing.json`.
 Each simulation is a `signoff sim --schematic` run of the bench on the committed schematic netlist,
 and the area is the bounding box of the layout that `make layout` built. A case is within when the
 simulation lies within a factor of 1.5 of the prediction, or within 20 mV for the clamp.
@@ -45,7 +45,7 @@ split gives the loop gain at the gate, at tt and 27 C.
 
 ## Predictions against the sign-off figures
 
-The sign-off column is read from `build/signoff/limiter/report.json` of the run with the inputs 9762b27817ff86ef,
+The sign-off column is read from `build/signoff/limiter/report.json` of the run with the inputs a647645ea8d8cb5a,
 on the netlist extracted from the layout. signoff does not judge the crossover, so it has no figure there.
 
 | case | where | predicted | schematic | sign-off | sign-off / predicted |
@@ -71,7 +71,7 @@ on the netlist extracted from the layout. signoff does not judge the crossover, 
 | crossover_5v5:worst | ff -25 C 10kohm | 3.984e+05 Hz | 4.075e+05 Hz | not a sign-off figure | |
 | margin_5v5:worst | ff -25 C 10kohm | 90.29 deg | 92.5 deg | 92.99 deg | 1.030 |
 | overshoot:typical | tt 27 C 1kohm | 0 V | 0 V | 0 V | both zero |
-| overshoot:worst | tt -25 C 1kohm | 0 V | 0 V | 0.000637 V | one is zero or negative |
+| overshoot:worst | tt -25 C 1kohm | 0 V | 0 V | 0.000576 V | one is zero or negative |
 | three_sigma_clamp_3v0:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01628 V | 0.0148 V | 0.988 |
 | three_sigma_clamp_5v5:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01631 V | 0.0148 V | 0.988 |
 | area:layout | layout bounding box | 2.204e+04 um2 | 2.919e+04 um2 | 2.919e+04 um2 | 1.324 |
