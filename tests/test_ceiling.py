@@ -85,7 +85,9 @@ def test_every_transient_line_gets_the_ceiling():
     deck = (ROOT / "benches/limiter/step.spice").read_text()
     changed = with_ceiling(deck, 500e-9)
     assert ceilings_of(changed) == pytest.approx([500e-9, 500e-9])
-    assert changed.replace("0 500n\n", "0 50n\n") == deck
+    committed = f"0 {Conditions(CONDITIONS).ceiling * 1e9:g}n\n"
+    assert committed in deck
+    assert changed.replace("0 500n\n", committed) == deck
 
 
 def test_a_deck_without_a_ceiling_fails():
