@@ -202,25 +202,6 @@ def test_a_missing_report_fails(tmp_path):
         places(Report(tmp_path), Spec(LIMITS))
 
 
-# The timed run
-
-def test_a_timed_run_reports_its_cpu_seconds(tmp_path):
-    deck = tmp_path / "rc.sp"
-    deck.write_text("* rc charging\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 1 2)\n.control\n"
-                    "tran 1n 20u 0 5n\nmeas tran vend find v(b) at=20u\nprint vend\n.endc\n.end\n")
-    text, cpu = ceiling.run_timed(deck, tmp_path / "run")
-    print(f"vend printed, {cpu:.3f} s of CPU")
-    assert re.search(r"^vend = 1\.0", text, re.M) or re.search(r"^vend = 9\.99", text, re.M)
-    assert 0 < cpu < 60
-
-
-def test_a_failing_timed_run_fails(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\nr1 a 0 1k\n.control\nsource nothing.cir\nquit 3\n.endc\n.end\n")
-    with pytest.raises(MinshuntError, match="ngspice failed on"):
-        ceiling.run_timed(deck, tmp_path / "run")
-
-
 # The crossings run the committed decks, which must carry the conditions' ceiling
 
 def test_crossings_accept_the_committed_decks():

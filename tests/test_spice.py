@@ -1,6 +1,7 @@
 """ngspice runs under the kit's start-up file"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from conftest import copy_package
-from minshunt.spice import read_figures, run_deck
+from minshunt.errors import MinshuntError
+from minshunt.spice import read_figures, run_deck, run_deck_timed
 
 DECK = Path(__file__).parent / "cases/five_fingers.spice"
 
@@ -49,3 +51,41 @@ def test_run_without_the_kit_start_up_file_is_caught(tmp_path):
     done = subprocess.run([sys.executable, "-c", script], env=dict(os.environ, PYTHONPATH=str(copy)),
                           capture_output=True, text=True, check=True)
     assert not _binned_by_finger(*_currents(done.stdout))
+
+
+def test_a_timed_run_reports_its_cpu_seconds(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc charging\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 1 2)\n.control\n"
+                    "tran 1n 20u 0 5n\nmeas tran vend find v(b) at=20u\nprint vend\n.endc\n.end\n")
+    text, cpu = run_deck_timed(deck, tmp_path / "run")
+    print(f"vend printed, {cpu:.3f} s of CPU")
+    assert re.search(r"^vend = 1\.0", text, re.M) or re.search(r"^vend = 9\.99", text, re.M)
+    assert 0 < cpu < 60
+
+
+def test_a_failing_timed_run_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nr1 a 0 1k\n.control\nsource nothing.cir\nquit 3\n.endc\n.end\n")
+    with pytest.raises(MinshuntError, match="ngspice failed on"):
+        run_deck_timed(deck, tmp_path / "run")
+
+
+def test_a_run_past_its_time_fails(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text("* a long transient\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 sin(0 1 1meg)\n.control\n"
+                    "tran 1p 1 0 1p\n.endc\n.end\n")
+    with pytest.raises(MinshuntError, match="ran past 0.02 minutes"):
+        run_deck_timed(deck, tmp_path / "run", minutes=0.02)
+
+
+def test_the_cpu_seconds_agree_with_gnu_time(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc driven at 1 MHz\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 sin(0 1 1meg)\n.control\n"
+                    "tran 1n 300u 0 1n\n.endc\n.end\n")
+    _, cpu = run_deck_timed(deck, tmp_path / "run")
+    timed = subprocess.run(["/usr/bin/time", "-f", "%U %S", "ngspice", "-b", str(deck)], cwd=tmp_path,
+                           capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path / "run")))
+    user, system = map(float, timed.stderr.strip().splitlines()[-1].split())
+    print(f"run_deck_timed {cpu:.2f} s, GNU time {user + system:.2f} s")
+    # Two runs of a second each differ by up to a quarter here, so the window only needs to catch a factor of 2
+    assert 0.6 < cpu / (user + system) < 1.6

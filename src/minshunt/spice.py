@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from minshunt.errors import MinshuntError
@@ -29,25 +30,36 @@ def kit_spiceinit(folder):
 
 def run_deck(deck, folder, minutes=10):
     """Run a deck in batch mode with the kit's start-up file. Returns ngspice's output."""
+    return run_deck_timed(deck, folder, minutes)[0]
+
+
+def run_deck_timed(deck, folder, minutes=10):
+    """Run a deck as run_deck does. Returns ngspice's output and the CPU seconds of its process."""
     if shutil.which("ngspice") is None:
         raise MinshuntError("ngspice is not on PATH")
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise MinshuntError(f"deck {deck} is missing")
     folder = kit_spiceinit(folder)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise MinshuntError(f"ngspice ran past {minutes} minutes on {deck}") from None
-    text = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(text)
+    log = folder / f"{deck.stem}.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        # Reap ngspice with wait4, which gives the CPU time of that process alone
+        _, status, usage = os.wait4(process.pid, 0)
+        timed_out = not timer.is_alive()
+        timer.cancel()
+    if timed_out:
+        raise MinshuntError(f"ngspice ran past {minutes} minutes on {deck}")
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
     errors = [line for line in text.splitlines() if _ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit code {done.returncode}"
+    if process.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit code {process.returncode}"
         raise MinshuntError(f"ngspice failed on {deck.name}: {first}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def read_figures(text, names):

@@ -1,9 +1,6 @@
 """Time-step ceiling of the limiter's transient benches"""
 
-import os
 import shutil
-import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,13 +9,14 @@ from minshunt.blocks.limiter.datasheet import TYPICAL, nearest_limit
 from minshunt.errors import MinshuntError
 from minshunt.signoff_report import Place, Report
 from minshunt.spec import Spec
-from minshunt.spice import ceilings_of, kit_spiceinit, nanoseconds, read_figures, signoff_sim, with_ceiling
+from minshunt.spice import ceilings_of, nanoseconds, read_figures, run_deck_timed, signoff_sim, with_ceiling
 
 CEILINGS = (50e-9, 100e-9, 250e-9, 500e-9)
 TOLERANCE = 0.5e-3
 
 # Each transient bench, the row whose worst places it is studied at, and the figures it prints
 BENCHES = {"step": ("step_overshoot", ("overshoot", "vfinal")), "ask": ("ask_overshoot", ("overshoot", "vfinal"))}
+
 
 def places(report, spec):
     """{bench: places}: the worst place of the bench's overshoot row at each source resistance, then tt, 27 C, 1 kOhm."""
@@ -33,28 +31,6 @@ def places(report, spec):
             chosen.append(nearest_limit(spec.row(row), values).place)
         found[bench] = list(dict.fromkeys(chosen + [TYPICAL]))
     return found
-
-
-def run_timed(deck, folder, minutes=20):
-    """Run a deck with ngspice and the kit's start-up file. Returns the output and ngspice's CPU seconds."""
-    if shutil.which("ngspice") is None:
-        raise MinshuntError("ngspice is not on PATH")
-    deck = Path(deck).resolve()
-    folder = kit_spiceinit(folder)
-    log = folder / f"{deck.stem}.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT,
-                                   env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-        timer = threading.Timer(minutes * 60, process.kill)
-        timer.start()
-        # Reap ngspice with wait4, which returns the CPU time of that process alone
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text()
-    if process.returncode != 0:
-        raise MinshuntError(f"ngspice failed on {deck} with exit code {process.returncode}: {text.strip().splitlines()[-1:]}")
-    return text, usage.ru_utime + usage.ru_stime
 
 
 @dataclass(frozen=True)
@@ -99,7 +75,7 @@ def study_place(config, bench, place, folder, ceilings=CEILINGS):
             if file.suffix == ".spice":
                 shutil.copyfile(file, here / file.name)
         (here / "run.sp").write_text(with_ceiling(decks[0].read_text(), ceiling))
-        text, cpu = run_timed(here / "run.sp", here / "init")
+        text, cpu = run_deck_timed(here / "run.sp", here / "init")
         runs.append(Run(bench, place, ceiling, read_figures(text, names), cpu))
     repeats(runs, signed, committed.pop())
     return runs
