@@ -4,7 +4,8 @@ Design review of the limiter
 The release 1 plan was read for three kinds of failure: in ordinary operation, at limits
 and mode changes, and against the budgets. That reading gave findings R1 to R10, and a
 second reading of the plan gave cases S1 to S3. Neither reading ran a simulation. Finding
-T4 comes from the review of the release 2 plan, which backed it with small ngspice runs. The
+T4 comes from the review of the release 2 plan, which backed it with small ngspice runs, and
+U3 from the review of the amended release 2 plan. The
 table gives each finding with the part of the project that now carries its fix and the
 test or run that covers it. "Not built yet" means that the part comes in a later issue
 and stands as a row of ``signoff/pending``.
@@ -151,3 +152,13 @@ and stands as a row of ``signoff/pending``.
      - ``designs/limiter/tempco.md``, and ``tests/test_tempco.py``, which holds one linear
        segment to the kit at 27 C and to the card's ratios worked by hand at -25 C and 125 C,
        and must catch a swapped tc1 and a replacement run at 27 C.
+   * - U3
+     - Release 1 took 2,272 s on a busy two-core machine and 1,061 s on a quiet one, so a
+       release 2 bill made at the quiet machine's pace passes 60 minutes on the busy one.
+     - serious
+     - Each timing is given with the time of ``make tables`` in the same run as the speed
+       index. The transients run with a 100 ns ceiling, the largest at which no figure of the
+       time-step study moved by more than 0.5 mV from the 50 ns run, which took the spec rows
+       from 624 s to 456 s when both trees ran side by side.
+     - The time-step study and the timing tables in the README, and ``tests/test_ceiling.py``,
+       which holds the committed decks to the ceiling of ``conditions.toml``.

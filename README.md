@@ -33,6 +33,7 @@ The build and the tests also call these programs, which must be on `PATH`:
 | `netgen`, `klayout` | LVS and DRC inside `signoff` |
 | `signoff` | the sign-off command installed on the machine |
 | `patch`, `make` | the build and the planted-bug tests |
+| `/usr/bin/time` (GNU time) | a test that holds the CPU time read by `run_deck_timed` against a second measurement |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. Every step that needs the kit stops
 with a message when `PDK_ROOT` is unset or the kit is missing, and a missing program stops
@@ -53,6 +54,7 @@ its step with a message that names it.
 | `make update` | draws the views and writes the LEF and model again, and copies each over its committed copy in `designs/NAME/` and `benches/NAME/` |
 | `minshunt tempco limiter` | runs the schematic netlist at tt with and without the `res_xhigh_po` card's temperature coefficients and writes `designs/limiter/tempco.md` |
 | `minshunt crossings limiter` | runs each bench once at the crossings of the specification's ranges on the extracted netlist and writes `doc/limiter_crossings.rst`; outside CI |
+| `minshunt ceiling limiter` | after a whole sign-off, runs the `step` and `ask` decks at each time-step ceiling where their overshoot is worst and at tt, 27 °C and 1 kΩ, and writes `build/ceiling/limiter/study.md`; outside CI |
 | `make views` | writes the LEF of every block from its layout, fits its Verilog-A model to ngspice runs of its netlist and compiles it with OpenVAF, into `build/views/` |
 | `make check` | runs the guard-ring check on the limiter's layout |
 | `make test` | builds the tables, the layouts and the schematics, runs the pytest tests and the guard-ring check, then runs `signoff run signoff/NAME.toml` whole for every block and checks its datasheet against the run |
@@ -251,6 +253,7 @@ build. To open the views in xschem, start it with the kit's `xschemrc` and add
 | `designs/limiter/limiter.spice` | `build/netlist/limiter.spice` |
 | `benches/limiter/NAME.sch` for `dc`, `iq`, `step`, `ask` and `stb` | `build/draw/limiter/NAME.sch` |
 | `benches/limiter/NAME.spice` | `build/benches/limiter/NAME.spice` |
+| `benches/limiter/datasheet/NAME.spice` for `clamp`, `step`, `ask` and `loop` | `build/draw/limiter/datasheet/NAME.spice` |
 
 ## Benches
 
@@ -258,7 +261,10 @@ The decks in `benches/limiter/` are plain ngspice decks that xschem netlists fro
 schematics beside them. `signoff` supplies the models, the corner, the temperature and the
 parameters `vdd`, `rs`, `cload` and `vref`. The conditions that the specification gives in
 words (the 3.0 V low end, the 2.0 V hold, the bit rate and the 200 µs runs) come from
-`designs/limiter/conditions.toml`.
+`designs/limiter/conditions.toml`, and so does the largest time step of the transients
+(`ceiling` under `[transient]`, 100 ns), which the `step` and `ask` decks and the datasheet's
+curve decks carry. A missing, zero or negative ceiling stops `minshunt draw limiter` with a
+message.
 
 | bench | what it does | figures |
 |---|---|---|
@@ -298,6 +304,46 @@ fails prints an error, which voids the run. A mismatch sample (the kit's `MC_MM_
 is 1) is judged only on the two clamp points, so its deck solves just those two, each from
 a fresh start and with the same confirmation, and prints no `rise`.
 
+### Time-step ceiling
+
+The transients ran with a 50 ns ceiling up to commit fa54b80, and `step` and `ask` then took
+nearly half of the spec rows' CPU time. `minshunt ceiling limiter` picks the place where each
+bench's overshoot is worst at each source resistance, from a sign-off run's
+`spec/values.csv`, adds tt, 27 °C and 1 kΩ, and runs each bench there with `signoff sim` on
+the extracted netlist. It then runs the deck that `signoff sim` wrote again at 50, 100, 250
+and 500 ns, with only the ceiling changed, one ngspice process a run, and reads each run's
+CPU time. The run at the committed ceiling must print what `signoff sim` printed, to 1 µV.
+The ceiling kept is the largest at which every `overshoot` and `vfinal` lies within 0.5 mV of
+the 50 ns run. The study was run on the tree of commit fa54b80, four runs side by side on
+four cores, with the places taken from the sign-off output in `tests/fixtures/signoff_limiter/`:
+
+    minshunt ceiling limiter --signoff tests/fixtures/signoff_limiter --jobs 4
+
+| bench | place | figure | 50 ns | 100 ns | 250 ns | 500 ns |
+|---|---|---|---|---|---|---|
+| `step` | ff, −25 °C, 1 kΩ | overshoot to 5.5 V and to 3.0 V (mV) | 5.915 / 1.559 | 5.797 / 1.611 | 6.135 / 1.872 | 5.956 / 1.604 |
+| `step` | ff, −25 °C, 10 kΩ | overshoot (mV) | 23.427 / 34.308 | 23.359 / 34.244 | 23.364 / 34.251 | 23.400 / 34.198 |
+| `step` | tt, 27 °C, 1 kΩ | overshoot (mV) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| `ask` | ff, −25 °C, 1 kΩ | overshoot (mV) | 81.520 | 81.389 | 80.871 | 80.565 |
+| `ask` | ff, −25 °C, 10 kΩ | overshoot (mV) | 108.417 | 108.429 | 108.455 | 108.196 |
+| `ask` | tt, 27 °C, 1 kΩ | overshoot (mV) | 73.321 | 73.399 | 73.101 | 73.053 |
+| both | the six places | largest change of any figure from 50 ns (mV) | | 0.131 | 0.649 | 0.955 |
+| `step` | each place | ngspice CPU time (s) | 24.0 to 26.4 | 12.6 to 15.4 | 5.2 to 6.0 | 3.1 to 3.7 |
+| `ask` | each place | ngspice CPU time (s) | 13.1 to 14.3 | 6.8 to 8.3 | 3.0 to 4.3 | 1.8 to 2.0 |
+
+Every `vfinal` agreed to the six printed digits at all four ceilings. The ceiling is 100 ns.
+Only the re-arm at ff, −25 °C and 1 kΩ rules out 250 ns: a coarser step passes over the
+peak in the 1 µs time constant of 1 kΩ and 1 nF, and reads the overshoot 0.65 mV low. At the
+places where the overshoot is worst over both source resistances, and at tt, the largest
+change at 500 ns was 0.268 mV. The CPU times are those of runs that shared the machine with
+other work on other cores, so their ratio between ceilings counts more than their value.
+
+The whole sign-off then moved little. Against the `.ci/run` of commit e3e7f35, at 50 ns, a
+`signoff run` of commit bdac6c3 at 100 ns gave the same digits for every `vfinal` at all 18
+places, and no `overshoot` moved by more than 0.174 mV (`step` at ss, −25 °C, 1 kΩ, from
+3.501 mV to 3.675 mV). The worst step overshoot went from 34.308 mV to 34.244 mV and the
+worst re-arm overshoot from 108.417 mV to 108.429 mV, both at ff, −25 °C and 10 kΩ.
+
 ### Running a deck by hand
 
 To run a deck by hand at tt, point ngspice at the kit's start-up file, which sets the
@@ -307,7 +353,11 @@ HSPICE compatibility that the models need:
     cd benches/limiter && SPICE_USERINIT_DIR=../../build/spice ngspice -b dc.spice
 
 Without that file ngspice gives other currents for every transistor with more than one
-finger, and nothing warns you. The kit's cards are binned by width as well as length (the
+finger, and nothing warns you. ngspice looks for `SPICE_USERINIT_DIR` from the folder that it
+runs in, so a relative path that does not lead there from the deck's folder is missed in the
+same silence, and the log then begins with `No compatibility mode selected!`. `run_deck`
+resolves its folder for that reason, and `tests/test_spice.py` runs the five-finger deck with a
+folder named relative to the caller. The kit's cards are binned by width as well as length (the
 `nfet_g5v0d10v5` card has bins from 1 to 3 µm, 5 to 7 µm and 7 to 15 µm, among others).
 The start-up file sets `ngbehavior=hsa`, and under HSPICE or Spectre compatibility ngspice
 picks the bin of a device whose `nf` is above 1 by its finger width W/nf (ngspice User's
@@ -387,7 +437,9 @@ from `designs/limiter/tempco.md`, and six plots in `designs/limiter/plots/`:
 | `loop.png` | loop gain and phase at the pin, where the phase margin is least and at tt, 27 °C and 1 kΩ |
 
 The curves come from the decks in `benches/limiter/datasheet/`, which repeat the sign-off
-benches and write their waveforms with `wrdata`. They run with `signoff sim` on the extracted
+benches and write their waveforms with `wrdata`. `minshunt draw limiter` writes them from the
+templates in `src/minshunt/templates/limiter/datasheet/` and `conditions.toml`, so they run
+with the benches' own conditions and ceiling, and `[[rebuilt]]` compares them with fresh ones. They run with `signoff sim` on the extracted
 netlist from a scratch configuration in `build/report/limiter/curves/`. The clamp deck sweeps
 the source from 3.0 V to 5.5 V exactly as the `dc` bench does, then from 0 V to 3.0 V. Points
 read from each curve are held against the figures that `signoff` reported at the same place:
@@ -423,7 +475,9 @@ specification's ranges as corners (ss at -25 °C with low resistance and capacit
 125 °C with high, and ss at -25 °C and ff at 125 °C with the source held at 3.0 V), runs each
 bench once at each of them and at 1 kΩ and 10 kΩ with `signoff sim` on the extracted netlist,
 and writes `doc/limiter_crossings.rst` with each command, its figures and the rows it misses.
-It runs outside CI. The `dc` deck solves a source held at `vlow` as two single points, as it
+It runs outside CI. It stops before any run when a `step` or `ask` deck in `benches/limiter/`
+carries another ceiling than `conditions.toml`, since its runs would then not be those of the
+sign-off. The `dc` deck solves a source held at `vlow` as two single points, as it
 does a mismatch sample, because a sweep from `vlow` to a `vdd` of the same value has one point.
 
 ## Layout proof
@@ -461,26 +515,79 @@ inner nets that are labelled in the top cell, so the layout names `VB` and `G`, 
 
 ## Timing
 
-The times below are from one `.ci/run` of commit b4ef722 on a fresh clone, pinned to two
-cores with `taskset -c 2,3`, with an empty `HOME`. Another `.ci/run` shared the machine on two
-other cores for its first half. The Python packages were already in the interpreter's
-site-packages, so a new machine spends longer on that step.
+The time of `make tables` in a run is the machine's speed index, since machines differ by a
+factor of two. Compare timings at the same index: at 26 s a part takes about half as long as
+at 52 s. The times below are from one `.ci/run` of commit f1d8f8c on a fresh clone, pinned to
+two cores with `taskset -c 0,1`, with an empty `HOME`, on an eight-core machine whose other
+cores ran other ngspice work for most of the run. The Python packages were already in the
+interpreter's site-packages, so a new machine spends longer on that step.
 
 | part | time |
 |---|---|
-| Python packages | 9 s |
-| device tables (tt, ss and ff side by side) | 57 s |
-| netlist and layout | 6 s |
-| schematics, their xschem netlists and the PNG | 4 s |
-| LEF, model fits and OpenVAF | 15 s |
-| pytest (295 cases, 7 of them listed misses) | 427 s |
-| `signoff run`: DRC, LVS and extraction, as signoff reports them | 14 s, 4 s and 10 s |
-| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them two-point mismatch samples) | 1176 s |
-| `signoff run`: `faults` (a clean run of the `dc` rows, then the four planted faults) | 328 s |
-| whole `.ci/run` | 2039 s |
+| Python packages | 7 s |
+| device tables (tt, ss and ff side by side), the speed index | 34 s |
+| netlist and layout | 3 s |
+| schematics, their xschem netlists and the PNG | 2 s |
+| LEF, model fits and OpenVAF | 9 s |
+| pytest (403 cases, 7 of them listed misses) | 298 s |
+| `signoff run`: DRC, LVS and extraction, as signoff reports them | 9 s, 3 s and 8 s |
+| `signoff run`: spec rows (441 ngspice runs on the extracted netlist, 360 of them two-point mismatch samples) | 499 s |
+| `signoff run`: `faults` (a clean run of the `dc` rows, then the four planted faults) | 188 s |
+| whole `.ci/run` | 1055 s |
 
-The run of commit 0b44b23, on the first-cut sizes, spent 105 s on pytest, 529 s on the spec
-rows and 691 s in all. Why the spec rows of the sized limiter take longer was not traced.
+A `.ci/run` of commit e3e7f35, with the 50 ns ceiling, made the same way on the same machine
+gave 33 s for the tables, 590 s for the spec rows and 1081 s in all. Both runs shared the
+machine with other work, so the spec rows of both clones were then run again side by side,
+each on two cores with nothing else running, by `signoff run signoff/limiter.toml --only
+spec` after `minshunt tables`:
+
+| tree | ceiling | speed index | spec rows | spec rows at the 26 s index |
+|---|---|---|---|---|
+| e3e7f35 | 50 ns | 31 s | 624 s | 523 s |
+| f1d8f8c | 100 ns | 29 s | 456 s | 409 s |
+
+### Cost of one run
+
+The extracted netlist that every bench simulates holds 598 capacitors, 1,013 resistors and 99
+kit devices (37 transistor fingers, 55 `res_xhigh_po` segments and 7 MIM units), which
+ngspice solves as 737 equations. The table gives the CPU seconds of one ngspice process on
+one core for a deck that the sign-off run of commit bdac6c3 wrote, run again by hand in a
+copy of its run folder with signoff's `.spiceinit`
+(`SPICE_USERINIT_DIR=build/signoff/limiter/spice /usr/bin/time ngspice -b run.sp`), with the
+machine's tables at about 30 s.
+
+| bench | place | CPU s | runs in the spec rows |
+|---|---|---|---|
+| `dc`, 51-point sweep | tt, 27 °C, 1 kΩ | 9.8 | 18 |
+| `dc`, one mismatch sample (two points) | tt, 27 °C, 1 kΩ | 0.9 | 360 |
+| `iq` | tt, 27 °C | 0.5 | 9 |
+| `step`, two 200 µs runs at 100 ns | tt, 27 °C, 1 kΩ / ff, −25 °C, 10 kΩ | 10.8 / 14.1 | 18 |
+| `ask` at 100 ns | tt, 27 °C, 1 kΩ / ff, −25 °C, 10 kΩ | 6.2 / 7.1 | 18 |
+| `stb`, two AC sweeps | tt, 27 °C, 1 kΩ | 1.3 | 18 |
+
+At 50 ns a `step` run took 24 s to 26 s and an `ask` run 13 s to 14 s (the time-step study
+above).
+
+### Why the sized limiter's spec rows took longer than the first cut's
+
+The first cut (commit 0b44b23) and the sized limiter (commit e3e7f35) run the same five
+benches, the same 441 runs, the same RC extraction and the same 50 ns ceiling. ngspice takes
+the same steps in both: 4,022 time points for each 200 µs `step` run and 4,475 for an `ask`
+run, with about the same number of iterations. Each iteration costs more, because the
+sized limiter's extracted netlist is larger: 737 equations against 490, 37 transistor
+fingers against 20, 55 `res_xhigh_po` segments against 34 (each a subcircuit with a
+voltage-dependent body) and 1,013 parasitic resistors against 693. A transient iteration takes
+1.5 to 1.6 times as long, its device evaluation 1.5 to 1.8 times and its factorisation 1.3 to
+1.5 times. These runs were made one at a time on two cores with the tables at 35 s, every
+non-mismatch run of the spec rows and 90 of the mismatch samples of each tree, and the
+ngspice time of all 441 runs came to 862 s for the first cut and 1,226 s for the sized
+limiter (1.42 times). The `step` bench adds 177 s of the difference, `ask` 105 s, the mismatch
+samples 58 s and the rest 24 s. The mismatch samples grow less, because much of a sample's
+time is ngspice's start-up. That estimate matches the first cut's CI figure of 373 s at a
+29 s index, but it explains only 74% to 85% of the sized limiter's 968 s (41 s index) and
+1,176 s (57 s index), and the rest was not traced. The earlier comparison with 529 s
+overstated the growth, since commits c35aea7 and 0b44b23 hold the same benches, sign-off
+configuration and design and took 373 s and 529 s, and the 529 s run has no tables time.
 
 ## Adding a block
 
@@ -501,11 +608,11 @@ reader, the rings and the rows are shared. Add the name to `BLOCKS` in the regis
 |---|---|
 | `src/minshunt/kit/` | the kit's files under `PDK_ROOT`, model names and device limits (`devices.py`), the resistor, capacitor and mismatch figures read from its model cards (`cards.py`), layers (`layers.py`) and the drawing rules with their kit rule names (`rules.py`) |
 | `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, and the Magic runner |
-| `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks, the prediction report and the datasheet) |
+| `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks, the prediction report, the datasheet, the resistor-coefficient and crossings runs and the time-step study) |
 | `src/minshunt/tables/` | the table grid, the deck runs and raw-file reader, the table files, the lookup and the plots |
 | `src/minshunt/checks/` | the guard-ring check |
 | `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs), `signoff_report.py` (a sign-off run's report and values) and `cli.py` |
-| `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`) and the limiter's bench decks (`limiter/`) |
+| `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`), and the limiter's bench decks and datasheet curve decks (`limiter/`) |
 | `designs/limiter/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist, LEF, Verilog-A model, `predicted.md`, `tempco.md`, `datasheet.md` and `plots/` |
 | `benches/limiter/` | the generated bench schematics and their decks, and the datasheet's curve decks (`datasheet/`) |
 | `signoff/` | `limiter.toml`, the locked `limiter.limits.toml` and `pending` |
