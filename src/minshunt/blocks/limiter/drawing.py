@@ -7,6 +7,7 @@ from minshunt.blocks.limiter.circuit import GROUPS, PORTS, devices, load_sizes
 from minshunt.errors import MinshuntError
 from minshunt.kit import devices as kit
 from minshunt.schematic import PINS, Page, Xschem, tidy_netlist
+from minshunt.spice import nanoseconds
 from minshunt.templates import render
 
 BENCHES = ("dc", "iq", "step", "ask", "stb")
@@ -140,7 +141,7 @@ def bench_parts(name, conditions):
 def _values(conditions):
     """The conditions as the bench templates print them."""
     return dict(source_low=f"{conditions.source_low:g}", hold=f"{conditions.hold:g}", bit_rate=f"{conditions.bit_rate:.6g}",
-                run=f"{conditions.run * 1e6:g}u", window=f"{conditions.window * 1e6:g}u", ceiling=f"{conditions.ceiling * 1e9:g}n")
+                run=f"{conditions.run * 1e6:g}u", window=f"{conditions.window * 1e6:g}u", ceiling=nanoseconds(conditions.ceiling))
 
 
 def bench_text(name, conditions):
