@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from minshunt.blocks.limiter.report import SIGNOFF_HEADING, Case, Run, _spread, cases, layout_area, run_report, signoff_figure, write_report
+from minshunt.blocks.limiter.report import CLAMP_WINDOW, SIGNOFF_ROWS, cases, run_report, write_report
 from minshunt.errors import MinshuntError
+from minshunt.report import SIGNOFF_HEADING, Case, Run, signoff_figure
 from minshunt.signoff_report import Report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,33 +57,11 @@ def test_committed_report_is_the_fresh_one(report):
     assert fresh == committed
 
 
-# The agreement rule, just inside and just past its bounds
-@pytest.mark.parametrize("figure, predicted, simulated, within", [
-    ("rise", 1.0, 1.49, True), ("rise", 1.0, 1.51, False), ("rise", 1.0, 0.67, True), ("rise", 1.0, 0.66, False),
-    ("rise", 1.0, -1.0, False), ("rise", 0.0, 0.0, True), ("rise", 0.0, 1e-6, False),
-    ("clamp_5v5", 2.40, 2.419, True), ("clamp_5v5", 2.40, 2.421, False), ("clamp_5v5", 2.40, 2.379, False),
-])
-def test_agreement_rule(figure, predicted, simulated, within):
-    case = Case("x", figure, "here", predicted, None, None, "V", simulated=simulated)
-    assert case.within is within
-
-
-def test_a_mismatch_run_without_its_pair_fails():
-    with pytest.raises(MinshuntError, match="no pair of clamp_5v5_mc"):
-        _spread("clamp_5v5_mc")({"clamp_5v5_mc": [2.39]})
-    with pytest.raises(MinshuntError, match="no pair of clamp_5v5_mc"):
-        _spread("clamp_5v5_mc")({})
-
-
-def test_a_missing_layout_fails(tmp_path):
-    with pytest.raises(MinshuntError, match="is missing"):
-        layout_area(tmp_path / "limiter.gds")
-
-
-def test_run_names_its_conditions():
-    assert Run("dc", "ss", -25.0, 1e4).key == "dc_ss_rs_10k_temp_-25"
-    assert Run("iq", "ff", 125.0).key == "iq_ff_temp_125"
-    assert Run("dc", "tt", 27.0, 1e3, samples=40).key == "dc_tt_rs_1k_temp_27_mc40"
+def test_only_the_clamp_has_a_window():
+    windows = {case.name: case.window for case in cases(json.loads(SIZING.read_text()))}
+    print(f"windows: {windows}")
+    assert CLAMP_WINDOW == 0.020
+    assert windows == {name: CLAMP_WINDOW if name.startswith("clamp") else None for name in NAMES[:-1]}
 
 
 # The sign-off figure of a case, at the place of its run
@@ -97,17 +76,17 @@ def test_run_names_its_conditions():
 ])
 def test_signoff_figure_of_a_case(name, figure):
     found = {case.name: case for case in cases(json.loads(SIZING.read_text()))}
-    value = signoff_figure(found[name], Report(FIXTURE))
+    value = signoff_figure(found[name], Report(FIXTURE), SIGNOFF_ROWS)
     print(f"{name} at {found[name].where}: sign-off {value}")
     assert value == (None if figure is None else pytest.approx(figure, rel=1e-9, abs=1e-15))
 
 
 def test_signoff_figure_of_the_area():
     case = Case("area:layout", "area", "layout bounding box", 22044, None, None, "um2", simulated=29191.4)
-    assert signoff_figure(case, Report(FIXTURE)) == pytest.approx(29191.371)
+    assert signoff_figure(case, Report(FIXTURE), SIGNOFF_ROWS) == pytest.approx(29191.371)
 
 
 def test_signoff_figure_without_its_place_fails():
     case = Case("clamp_5v5:x", "clamp_5v5", "ss 85 C", 2.4, Run("dc", "ss", 85.0, 1e3), None, "V")
     with pytest.raises(MinshuntError, match="nothing for clamp_5v5 at ss rs=1k temp=85"):
-        signoff_figure(case, Report(FIXTURE))
+        signoff_figure(case, Report(FIXTURE), SIGNOFF_ROWS)

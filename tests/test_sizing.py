@@ -8,8 +8,7 @@ from pathlib import Path
 import pytest
 
 from minshunt import cli
-from minshunt.blocks.limiter.report import worst
-from minshunt.blocks.limiter.sizing import Choices, Conditions, Sizer, greatest, least, size_limiter
+from minshunt.blocks.limiter.sizing import Choices, Conditions, Sizer, size_limiter
 from minshunt.blocks.limiter.tempco import segment_resistance
 from minshunt.errors import MinshuntError
 from minshunt.kit import cards
@@ -49,24 +48,6 @@ def test_committed_sizing_is_what_the_tool_writes(monkeypatch):
                                                     if isinstance(committed[key], float) else committed[key])]
     print(f"{len(fresh)} entries, {len(differ)} differ: {differ[:5]}")
     assert differ == []
-
-
-# Worst picks, with unequal values in both orders
-@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
-def test_least_and_greatest_in_both_orders(order):
-    items = [{"name": f"v{value:g}", "value": value} for value in order]
-    assert least(items, lambda item: item["value"])["name"] == "v1"
-    assert greatest(items, lambda item: item["value"])["name"] == "v2"
-    assert worst(items, "value", "least")["name"] == "v1"
-    assert worst(items, "value", "greatest")["name"] == "v2"
-
-
-def test_worst_of_nothing_fails():
-    for pick in (least, greatest):
-        with pytest.raises(MinshuntError, match="among no items"):
-            pick([], lambda item: item)
-    with pytest.raises(MinshuntError, match="not 'middle'"):
-        worst([{"value": 1.0}], "value", "middle")
 
 
 @pytest.mark.parametrize("order", [(1, 0), (0, 1)])

@@ -9,6 +9,7 @@ from minshunt.blocks.limiter.loop import Loop
 from minshunt.errors import MinshuntError
 from minshunt.kit import cards
 from minshunt.kit import devices as kit
+from minshunt.report import greatest, least
 from minshunt.spec import number, read_toml
 
 NFET = kit.NFET_5V
@@ -20,21 +21,6 @@ MODEL = {"pair": NFET, "load": PFET, "sink": NFET, "bias": NFET, "shunt": NFET}
 
 # Fingers of one device past which the sizing gives up
 MOST_FINGERS = 400
-
-
-def least(items, key):
-    """The item of least key; items must not be empty."""
-    items = list(items)
-    if not items:
-        raise MinshuntError("a least value is asked for among no items")
-    return min(items, key=key)
-
-
-def greatest(items, key):
-    items = list(items)
-    if not items:
-        raise MinshuntError("a greatest value is asked for among no items")
-    return max(items, key=key)
 
 
 @dataclass(frozen=True)

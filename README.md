@@ -611,7 +611,7 @@ reader, the rings and the rows are shared. Add the name to `BLOCKS` in the regis
 | `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks, the prediction report, the datasheet, the resistor-coefficient and crossings runs and the time-step study) |
 | `src/minshunt/tables/` | the table grid, the deck runs and raw-file reader, the table files, the lookup and the plots |
 | `src/minshunt/checks/` | the guard-ring check |
-| `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs), `signoff_report.py` (a sign-off run's report and values) and `cli.py` |
+| `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs), `signoff_report.py` (a sign-off run's report and values), `report.py` (the predictions against simulation that each block's report builds on) and `cli.py` |
 | `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`), and the limiter's bench decks and datasheet curve decks (`limiter/`) |
 | `designs/limiter/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist, LEF, Verilog-A model, `predicted.md`, `tempco.md`, `datasheet.md` and `plots/` |
 | `benches/limiter/` | the generated bench schematics and their decks, and the datasheet's curve decks (`datasheet/`) |
