@@ -75,10 +75,15 @@ def _draw(arguments):
 
     from minshunt.blocks.limiter.sizing import Conditions
 
-    drawing = block(arguments.block).drawing
+    module = block(arguments.block)
     design = f"designs/{arguments.block}"
-    built = drawing.build_views(f"{design}/sizing.json", Conditions(f"{design}/conditions.toml"), arguments.build,
-                                png=not arguments.no_png)
+    if hasattr(module, "drawing"):
+        built = module.drawing.build_views(f"{design}/sizing.json", Conditions(f"{design}/conditions.toml"), arguments.build,
+                                           png=not arguments.no_png)
+    else:
+        # A block with no schematic yet: its netlist and bench decks come from its templates
+        built = module.benches.build_views(f"{design}/sizing.json", f"{design}/conditions.toml",
+                                           f"signoff/{arguments.block}.limits.toml", arguments.build)
     for path, committed in built.items():
         print(f"minshunt: wrote {path}")
         if arguments.update:

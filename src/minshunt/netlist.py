@@ -23,7 +23,7 @@ def _number(value):
 
 
 def _prefix(name):
-    return name.rstrip("0123456789")
+    return name.rstrip("0123456789").rstrip("_")
 
 
 def render_netlist(name, ports, devices, groups, source):

@@ -56,8 +56,8 @@ class Corner:
     vdd: float
     res: str
     cap: str
-    vref: float
-    cload: float
+    vref: float = None
+    cload: float = None
 
 
 @dataclass(frozen=True)
@@ -101,7 +101,12 @@ class Spec:
         cap = table.get("cap", "nom")
         if res not in ("low", "nom", "high") or cap not in ("low", "nom", "high"):
             raise MinshuntError(f"{where}: res and cap must be low or high, not {res!r} and {cap!r}")
-        params = table.get("params", {})
+        # A block that takes no reference or load from its corners (the bandgap) gives no params
+        params = table.get("params")
+        if params is None:
+            return Corner(name, process, number(table, "vdd", where), res, cap)
+        if not isinstance(params, dict):
+            raise MinshuntError(f"{where}: params must be a table, not {params!r}")
         return Corner(name, process, number(table, "vdd", where), res, cap,
                       number(params, "vref", f"{where} params"), quantity(params.get("cload"), f"{where} params cload"))
 

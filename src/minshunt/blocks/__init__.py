@@ -6,7 +6,7 @@ from pathlib import Path
 from minshunt.errors import MinshuntError
 
 # Every block that the tool builds, in build order
-BLOCKS = ("limiter",)
+BLOCKS = ("limiter", "bandgap")
 
 FOLDER = Path(__file__).parent
 

@@ -139,3 +139,107 @@ def vth_mismatch(model):
     if model not in (NFET_5V, PFET_5V):
         raise MinshuntError(f"{model} has no threshold mismatch coefficient that the sizing reads")
     return global_mismatch(f"sw_mm_vth0_{model}")
+
+
+@dataclass(frozen=True)
+class HighPo:
+    """The res_high_po card: sheet resistance by corner, width and length terms, head and temperature coefficients."""
+
+    sheet: dict
+    polycd: dict
+    width_offset: float
+    polycd_scale: float
+    narrow: float
+    narrow_width: float
+    length_offset: float
+    head_sheet: float
+    head_width: float
+    tc1: float
+    tc2: float
+    tnom: float
+    mismatch: float
+
+    def effective_width(self, width, process="tt"):
+        return width + self.width_offset + self.polycd[process] * self.polycd_scale - self.narrow * max(self.narrow_width - width, 0.0)
+
+    def body(self, width, length, corner="nom", process="tt"):
+        """Body resistance of one segment at tnom, in ohms."""
+        return self.sheet[corner] * (length + self.length_offset) / self.effective_width(width, process)
+
+    def head(self, width, process="tt"):
+        return self.head_sheet / (self.effective_width(width, process) + self.head_width)
+
+    def segment(self, width, length, corner="nom", temperature=None, process="tt"):
+        """One segment with its head, in ohms. With a temperature, the card's coefficients apply to the body."""
+        body = self.body(width, length, corner, process)
+        if temperature is not None:
+            delta = temperature - self.tnom
+            body *= 1 + self.tc1 * delta + self.tc2 * delta**2
+        return body + self.head(width, process)
+
+    def sigma(self, width, length):
+        """Relative sigma of one segment's body resistance."""
+        return self.mismatch / (width * length) ** 0.5
+
+
+@cache
+def high_po():
+    sheet = {}
+    for corner in RES_CORNERS:
+        source = f"parameters_res_{corner}.spice"
+        base, step = _find(rf"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}",
+                           _text(source), "high_po sheet resistance", source)
+        sheet[corner] = base + step
+    polycd = {}
+    for process in ("tt", "ss", "ff"):
+        source = f"parameters_fet_{process}.spice"
+        base, step = _find(rf"sw_polycd\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}", _text(source), "poly CD", source)
+        polycd[process] = base + step
+
+    source = "models_resistors.spice"
+    models = _text(source)
+    start = models.find(".subckt  sky130_fd_pr__res_high_po ")
+    end = models.find(".ends sky130_fd_pr__res_high_po", start)
+    if start < 0 or end < 0:
+        raise MinshuntError(f"the kit's {source} has no res_high_po subcircuit")
+    card = models[start:end]
+    width_offset, polycd_scale = _find(rf"rbody_dw\s*=\s*\{{{NUMBER}\+sw_polycd\*{NUMBER}\}}", card, "body width offset", source)
+    head_sheet, = _find(rf"rhead_ps\s*=\s*{NUMBER}", card, "head sheet resistance", source)
+    narrow, narrow_width = _find(rf"weff\s*=\s*\{{w\+rbody_dw-{NUMBER}\*max\({NUMBER}-w,0\)\+2\*sw_polycd\}}", card, "effective width", source)
+    length_offset, = _find(rf"leff\s*=\s*\{{l\+{NUMBER}\}}", card, "effective length", source)
+    head_width, = _find(rf"rhead r0 rb rhead_model w\s*=\s*\{{weff\+{NUMBER}\}}", card, "head width", source)
+    tnom, = _find(rf"tc2sky130_fd_pr__res_generic_pobody\}}\s*tnom\s*=\s*{NUMBER}", card, "body tnom", source)
+    general = models[:start]
+    tc1, = _find(rf"tc1sky130_fd_pr__res_generic_pobody\s*=\s*{NUMBER}", general, "body tc1", source)
+    tc2, = _find(rf"tc2sky130_fd_pr__res_generic_pobody\s*=\s*{NUMBER}", general, "body tc2", source)
+    mismatch = global_mismatch("sw_mm_sky130_fd_pr__res_high_po")
+    return HighPo(sheet, polycd, width_offset, polycd_scale, narrow, narrow_width, length_offset, head_sheet, head_width,
+                  tc1, tc2, tnom, mismatch)
+
+
+@dataclass(frozen=True)
+class PnpMismatch:
+    """Relative sigma of a pnp's saturation current and gain, for one device."""
+
+    saturation: float
+    gain: float
+
+
+@cache
+def pnp_mismatch(model):
+    """The mismatch of a pnp from its subcircuit's scale factors on the kit's global coefficients."""
+    source = "models_bjt.spice"
+    models = _text(source)
+    start = models.find(f".subckt  {model} ")
+    end = models.find(f".ends {model}", start)
+    if start < 0 or end < 0:
+        raise MinshuntError(f"the kit's {source} has no {model} subcircuit")
+    card = models[start:end]
+    found = {}
+    for part in ("bf", "is"):
+        match = re.search(rf"mm_{part}\s*=\s*\{{(?:{NUMBER}\*)?(sw_mm_\w+_{part})\*", card)
+        if not match:
+            raise MinshuntError(f"the kit's {source} has no mm_{part} of {model} in the form the sizing reads")
+        scale = float(match[1]) if match[1] else 1.0
+        found[part] = scale * global_mismatch(match[2])
+    return PnpMismatch(found["is"], found["bf"])

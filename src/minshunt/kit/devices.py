@@ -7,6 +7,7 @@ NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
+HIGH_PO = "sky130_fd_pr__res_high_po"
 PNP_SMALL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 PNP_LARGE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
@@ -30,7 +31,12 @@ MIM_SPACE = 1.2
 XHIGH_PO_MIN_L = 0.5
 XHIGH_PO_MAX_L = 400.0
 
-KINDS = {NFET_5V: "nfet", PFET_5V: "pfet", MIM: "mim", PNP_SMALL: "pnp", PNP_LARGE: "pnp"}
+# high_po width and segment length, in um
+HIGH_PO_MIN_W = 0.35
+HIGH_PO_MIN_L = 0.5
+HIGH_PO_MAX_L = 400.0
+
+KINDS = {NFET_5V: "nfet", PFET_5V: "pfet", MIM: "mim", PNP_SMALL: "pnp", PNP_LARGE: "pnp", HIGH_PO: "resistor"}
 
 
 def xhigh_po(width):

@@ -12,6 +12,8 @@ _ENVIRONMENT = jinja2.Environment(
     keep_trailing_newline=True,
 )
 
+_ENVIRONMENT.filters["g"] = lambda value: f"{value:.6g}"
+
 
 def render(template, **values):
     return _ENVIRONMENT.get_template(template).render(**values)

@@ -98,6 +98,8 @@ class Sizer:
         if not self.temperatures or not self.rs_values:
             raise MinshuntError(f"{spec.path}: the quiescent and phase_margin rows must list their temperatures and rs")
         self.corners = spec.corners
+        if any(corner.vref is None or corner.cload is None for corner in self.corners):
+            raise MinshuntError(f"{spec.path}: every corner of the limiter must give vref and cload in its params")
         vrefs = {corner.vref for corner in self.corners}
         if len(vrefs) != 1:
             raise MinshuntError(f"{spec.path}: the corners give different references {sorted(vrefs)}")

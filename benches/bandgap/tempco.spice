@@ -1,0 +1,50 @@
+* bandgap tempco bench
+* Written by minshunt draw bandgap from designs/bandgap/sizing.json and designs/bandgap/conditions.toml. Do not edit: 'make update' rewrites it.
+* One sweep of temperature, so that a mismatch sample is seen at every temperature.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=2.4
+.option reltol=1e-5
+vrec vrec 0 {vdd}
+xdut vrec vref ready 0 bandgap
+* Start every operating point at the predicted VREF and branch voltages: the core's zero-current
+* state is also an operating point, and a fresh start from the default guess can return it
+.nodeset v(vref)=1.248 v(xdut.a)=0.6378 v(xdut.b)=0.6378 v(xdut.c)=0.5544 v(xdut.t)=1.494 v(xdut.x0)=0.6458 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.k)=1.57 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+
+.control
+set num_threads=1
+dc temp -25 125 15
+
+* copy the sweep, then confirm each point
+setplot const
+let vref = dc1.v(vref)
+let supply = -dc1.i(vrec)
+let at = -25 + 15*vector(length(vref))
+* Confirm each point by VREF. A point off by more than the window is solved again as an operating
+* point from the node sets, and a point that still fails voids the run.
+let index = 0
+while index < length(at)
+  let point = at[index]
+  let off = abs(vref[index] - 1.248) gt 0.05
+  if (1) and off
+    echo "confirm: VREF is off its prediction at $&point; solving the point from the node sets"
+    option temp = $&point
+    op
+    let const.vref[const.index] = v(vref)
+    let const.supply[const.index] = -i(vrec)
+    setplot const
+    let off = abs(vref[index] - 1.248) gt 0.05
+    if off
+      echo "Error: no operating point confirmed at $&point"
+    end
+  end
+  let index = index + 1
+end
+
+option temp = 27
+
+let vref_least = vecmin(vref)
+let vref_greatest = vecmax(vref)
+let drift = vref_greatest - vref_least
+print vref_least vref_greatest drift
+.endc

@@ -1,0 +1,39 @@
+{% from "bandgap/nodeset.j2" import nodesets %}
+* bandgap step bench
+* Written by minshunt draw bandgap from {{ source }}. Do not edit: 'make update' rewrites it.
+* VREC starts settled at the step's low level, steps up and back down, returns to the nominal
+* supply and then ramps down. The step rows read VREF after each step, and the release row
+* reads VREF when READY falls on the ramp.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd={{ (nominal) | g }}
+.option reltol=1e-5
+vrec vrec 0 pwl(0 {{ (low) | g }} {{ (up) | g }} {{ (low) | g }} {{ (up + edge) | g }} {{ (high) | g }} {{ (down) | g }} {{ (high) | g }} {{ (down + edge) | g }} {{ (low) | g }} {{ (back) | g }} {{ (low) | g }} {{ (back + edge) | g }} {vdd} {{ (ramp) | g }} {vdd} {{ (ramp + fall) | g }} {{ (bottom) | g }})
+xdut vrec vref ready 0 bandgap
+ehalf half 0 vrec 0 0.5
+{{ nodesets(guess) }}
+.control
+set num_threads=1
+tran 10n {{ (run) | g }} 0 {{ (ceiling) | g }}
+
+* settled VREF at the end of each level
+meas tran vref_high avg v(vref) from={{ (down - window_time) | g }} to={{ (down) | g }}
+meas tran vref_low avg v(vref) from={{ (back - window_time) | g }} to={{ (back) | g }}
+meas tran vref_nominal avg v(vref) from={{ (ramp - window_time) | g }} to={{ (ramp) | g }}
+
+* largest excursion after either step, and the last time VREF is outside the window
+let off_high = abs(v(vref) - vref_high)
+let off_low = abs(v(vref) - vref_low)
+meas tran deviation_up max off_high from={{ (up) | g }} to={{ (down) | g }}
+meas tran deviation_down max off_low from={{ (down) | g }} to={{ (back) | g }}
+meas tran out_up when off_high={{ (window) | g }} fall=last from={{ (up) | g }} to={{ (down) | g }}
+meas tran out_down when off_low={{ (window) | g }} fall=last from={{ (down) | g }} to={{ (back) | g }}
+let deviation = max(deviation_up, deviation_down)
+let tsettle = max(out_up - {{ (up) | g }}, out_down - {{ (down) | g }})
+
+* VREF when READY falls on the ramp down
+meas tran tfall when v(ready)=v(half) fall=1 from={{ (ramp) | g }}
+meas tran vref_fall find v(vref) at=tfall
+let drop_ratio = vref_fall/vref_nominal
+print deviation tsettle drop_ratio vref_high vref_low
+.endc

@@ -1,0 +1,28 @@
+{% from "bandgap/nodeset.j2" import nodesets, confirm %}
+* bandgap tempco bench
+* Written by minshunt draw bandgap from {{ source }}. Do not edit: 'make update' rewrites it.
+* One sweep of temperature, so that a mismatch sample is seen at every temperature.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd={{ (nominal) | g }}
+.option reltol=1e-5
+vrec vrec 0 {vdd}
+xdut vrec vref ready 0 bandgap
+{{ nodesets(guess) }}
+.control
+set num_threads=1
+dc temp {{ low }} {{ high }} {{ step }}
+
+* copy the sweep, then confirm each point
+setplot const
+let vref = dc1.v(vref)
+let supply = -dc1.i(vrec)
+let at = {{ low }} + {{ step }}*vector(length(vref))
+{{ confirm("vref", predicted, window, "1", "option temp = $&point") }}
+option temp = 27
+
+let vref_least = vecmin(vref)
+let vref_greatest = vecmax(vref)
+let drift = vref_greatest - vref_least
+print vref_least vref_greatest drift
+.endc
