@@ -12,7 +12,7 @@ xdut vrec vref ready 0 bandgap
 ehalf half 0 vrec 0 0.5
 * Start every operating point at the predicted VREF and branch voltages: the core's zero-current
 * state is also an operating point, and a fresh start from the default guess can return it
-.nodeset v(vref)=1.248 v(xdut.a)=0.6378 v(xdut.b)=0.6378 v(xdut.c)=0.5544 v(xdut.t)=1.494 v(xdut.x0)=0.6458 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.k)=1.57 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.248 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1

@@ -4,12 +4,14 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=2.4
-.option reltol=1e-5
+* Newton needs more than the default iterations at many points. When it gives up, gmin stepping
+* can land on a point a few millivolts off, or in the zero-current state.
+.option reltol=1e-4 itl1=1000 itl2=1000
 vrec vrec 0 {vdd}
 xdut vrec vref ready 0 bandgap
 * Start every operating point at the predicted VREF and branch voltages: the core's zero-current
 * state is also an operating point, and a fresh start from the default guess can return it
-.nodeset v(vref)=1.248 v(xdut.a)=0.6378 v(xdut.b)=0.6378 v(xdut.c)=0.5544 v(xdut.t)=1.494 v(xdut.x0)=0.6458 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.k)=1.57 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.248 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1

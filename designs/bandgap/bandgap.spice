@@ -314,6 +314,7 @@ XCY_1 VREC Y sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCREF_1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * start-up
 XMSS S Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2
+XMSL S X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8
 XMSIP SB S VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1
 XMSIN SB S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XMSK K S VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2

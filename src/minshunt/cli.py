@@ -41,30 +41,50 @@ def _tree():
 def _report(arguments):
     from minshunt.spec import Spec
 
-    datasheet = block(arguments.block).datasheet
+    module = block(arguments.block)
+    report = getattr(module, "report", None)
+    datasheet = getattr(module, "datasheet", None)
+    if report is None:
+        raise MinshuntError(f"block '{arguments.block}' has no report")
     design = f"designs/{arguments.block}"
+    build = arguments.build or f"build/report/{arguments.block}"
+
+    # Check the datasheet, or without one the predictions
+    if arguments.check and datasheet is None:
+        problems = report.check_predictions(f"{design}/predicted.md", f"{design}/sizing.json")
+        for problem in problems:
+            print(f"minshunt: {problem}")
+        if problems:
+            raise MinshuntError(f"{design}/predicted.md is missing or not that of the current {design}/sizing.json")
+        print(f"minshunt: {design}/predicted.md was written from the current {design}/sizing.json")
+        return
     if arguments.check:
-        report = datasheet.Report(datasheet.SIGNOFF)
-        problems = datasheet.check_datasheet(f"{design}/datasheet.md", report, Spec(datasheet.LIMITS))
+        signed = datasheet.Report(datasheet.SIGNOFF)
+        problems = datasheet.check_datasheet(f"{design}/datasheet.md", signed, Spec(datasheet.LIMITS))
         for problem in problems:
             print(f"minshunt: {problem}")
         if problems:
             raise MinshuntError(f"{design}/datasheet.md is not that of the sign-off run in {datasheet.SIGNOFF}")
-        print(f"minshunt: {design}/datasheet.md agrees with {datasheet.SIGNOFF}/report.json (inputs {report.digest()})")
+        print(f"minshunt: {design}/datasheet.md agrees with {datasheet.SIGNOFF}/report.json (inputs {signed.digest()})")
         return
+    if datasheet is None and arguments.only == "datasheet":
+        raise MinshuntError(f"the {arguments.block} has no datasheet yet; its report writes {design}/predicted.md alone")
 
     tree = _tree()
-    report = block(arguments.block).report
     if arguments.only in (None, "predictions"):
-        signed = datasheet.signed_off_report()
-        found, breaks = report.run_report(f"{design}/sizing.json", f"{arguments.build}/predictions", jobs=arguments.jobs)
-        out = report.write_report(found, breaks, f"{design}/predicted.md", tree, signed)
+        if datasheet is None:
+            out, found = report.build_predictions(f"{design}/predicted.md", f"{build}/predictions", tree, jobs=arguments.jobs,
+                                                  sizing=f"{design}/sizing.json")
+        else:
+            signed = datasheet.signed_off_report()
+            found, breaks = report.run_report(f"{design}/sizing.json", f"{build}/predictions", jobs=arguments.jobs)
+            out = report.write_report(found, breaks, f"{design}/predicted.md", tree, signed)
         for case in found:
             print(f"minshunt: {case.name} at {case.where}: predicted {case.predicted:.4g}, simulated {case.simulated:.4g} {case.unit}, "
                   f"{'within' if case.within else 'outside'}")
         print(f"minshunt: wrote {out}")
-    if arguments.only in (None, "datasheet"):
-        out, held = datasheet.build_datasheet(f"{design}/datasheet.md", f"{arguments.build}/curves", tree, jobs=arguments.jobs)
+    if datasheet is not None and arguments.only in (None, "datasheet"):
+        out, held = datasheet.build_datasheet(f"{design}/datasheet.md", f"{build}/curves", tree, jobs=arguments.jobs)
         for point in held:
             print(f"minshunt: {point.point} at {point.place.where}: curve {point.curve:.6g}, sign-off {point.signoff:.6g} {point.unit}")
         print(f"minshunt: wrote {out} and its plots")
@@ -193,11 +213,13 @@ def main(argv=None):
     size.add_argument("--out", help="sizing file, designs/BLOCK/sizing.json unless given")
     size.set_defaults(run=_size)
 
-    report = commands.add_parser("report", help="after sign-off, write the predictions against simulation and the datasheet")
+    report = commands.add_parser("report", help="write the predictions against simulation and, after sign-off, the datasheet")
     report.add_argument("block")
-    report.add_argument("--build", default="build/report/limiter", help="folder for the runs")
+    report.add_argument("--build", help="folder for the runs, build/report/BLOCK unless given")
     report.add_argument("--only", choices=("predictions", "datasheet"), help="write one of the two")
-    report.add_argument("--check", action="store_true", help="check the committed datasheet against the sign-off report, and run nothing")
+    report.add_argument("--check", action="store_true",
+                        help="check the committed datasheet against the sign-off report, or for a block without one, "
+                             "the predictions against the sizing, and run nothing")
     report.add_argument("--jobs", type=int, default=2)
     report.set_defaults(run=_report)
 

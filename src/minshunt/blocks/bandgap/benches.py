@@ -18,6 +18,11 @@ TEMPERATURE_STEPS = (75.0, 50.0, 30.0, 25.0, 15.0, 10.0, 5.0)
 # Averaging window of a settled VREF, s
 SETTLED = 2e-6
 
+# Nets that the operating points start from. The pnp nodes and the tail follow VBE, so a guess
+# made at 27 C pushes a solve at -25 C into the zero-current state; the amplifier's output and
+# the logic levels hold over the whole range.
+NODESET_NETS = ("VREF", "X1", "Y", "S", "SB", "H", "HB", "D", "DB", "READY")
+
 
 def temperature_step(sweep, vref, low, high, error):
     """The largest step whose sampling can miss the highest or lowest VREF by no more than error.
@@ -38,7 +43,10 @@ def temperature_step(sweep, vref, low, high, error):
 
 def values(sizing, conditions, spec):
     """Every value that the bench templates take."""
-    guess = {net: value for net, value in sizing["guess"].items()}
+    missing = [net for net in NODESET_NETS if net not in sizing["guess"]]
+    if missing:
+        raise MinshuntError(f"the sizing's guess has no {', '.join(missing)}")
+    guess = {net: sizing["guess"][net] for net in NODESET_NETS}
     typical = next(record for record in sizing["tempco"] if record["corner"] == "tt")
     get = conditions.get
     low, high = get("tempco", "low", positive=False), get("tempco", "high")

@@ -22,6 +22,7 @@ MOS_NETS = {
     "MP7": ("VREF", "Y", "VREC", "VREC"),
     # start-up: S integrates the output current, SB holds the pair and the mirror equal and the kick bypasses the tail
     "MSS": ("S", "Y", "VREC", "VREC"),
+    "MSL": ("S", "X0", "VSS", "VSS"),
     "MSIP": ("SB", "S", "VREC", "VREC"),
     "MSIN": ("SB", "S", "VSS", "VSS"),
     "MSK": ("K", "S", "VREC", "VREC"),
@@ -59,7 +60,7 @@ GROUPS = (
     ("core", ("Q1", "Q2", "R2A", "R2B", "R1")),
     ("amplifier", ("RT", "RK", "MP1", "MP2", "MN3", "MN4", "MN5", "MP6", "MP7")),
     ("compensation", ("CC", "CFB", "CY", "CREF")),
-    ("start-up", ("MSS", "MSIP", "MSIN", "MSK", "MSAB", "MSE", "CS")),
+    ("start-up", ("MSS", "MSL", "MSIP", "MSIN", "MSK", "MSAB", "MSE", "CS")),
     ("ready", ("MRH", "MRHN", "MRHIP", "MRHIN", "MRU", "MRUH", "MRUS", "MRDS", "MRDH", "MRD", "MRDIP", "MRDIN", "MROP", "MRON",
                "CD", "CR")),
 )

@@ -6,7 +6,9 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd={{ (nominal) | g }}
-.option reltol=1e-5
+* Newton needs more than the default iterations at many points. When it gives up, gmin stepping
+* can land on a point a few millivolts off, or in the zero-current state.
+.option reltol=1e-4 itl1=1000 itl2=1000
 vrec vrec 0 {vdd}
 xdut vrec vref ready 0 bandgap
 {{ nodesets(guess) }}
@@ -53,7 +55,7 @@ while index < length(up)
   end
   let index = index + 1
 end
-let line = line_greatest - line_least
+let line_change = line_greatest - line_least
 
 * headroom: the lowest VREC down to which, and up from which, VREF stays within the window of
 * its value at the nominal supply
@@ -91,5 +93,7 @@ end
 * supply current at both holds
 let iq_2v0 = down_supply[{{ (low_index) | g }}]
 let iq_2v46 = up_supply[{{ (high_index) | g }}]
-print line vmin vmin_down vmin_up iq_2v0 iq_2v46
+* ngspice's print skips a vector named line, so its figure is echoed
+echo "line = $&line_change"
+print vmin vmin_down vmin_up iq_2v0 iq_2v46
 .endc
