@@ -8,7 +8,7 @@ vrec vrec 0 dc {vdd} ac 1
 xdut vrec vref ready 0 bandgap
 * Start every operating point at the predicted VREF and branch voltages: the core's zero-current
 * state is also an operating point, and a fresh start from the default guess can return it
-.nodeset v(vref)=1.248 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1
@@ -16,7 +16,7 @@ set num_threads=1
 * confirm the operating point by VREF
 op
 let vref_op = v(vref)
-if abs(vref_op - 1.248) gt 0.05
+if abs(vref_op - 1.243) gt 0.05
   echo "Error: VREF of $&vref_op V is no operating point of the bandgap"
 end
 print vref_op

@@ -12,14 +12,15 @@ vrec vrec 0 {vdd}
 xdut vrec vref ready 0 bandgap
 * Start every operating point at the predicted VREF and branch voltages: the core's zero-current
 * state is also an operating point, and a fresh start from the default guess can return it
-.nodeset v(vref)=1.248 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1
 dc vrec 2.4 2 -0.01
 dc vrec 2 3 0.01
 
-* copy both sweeps, then confirm each point above the headroom level
+* copy both sweeps, then confirm each point above the headroom level and at the low hold, whose
+* supply current is read
 setplot const
 let down = dc1.v(vref)
 let down_supply = -dc1.i(vrec)
@@ -34,15 +35,15 @@ let at = 2.4 - 0.01*vector(length(vref))
 let index = 0
 while index < length(at)
   let point = at[index]
-  let off = abs(vref[index] - 1.248) gt 0.05
-  if (at[index] ge 2.25) and off
+  let off = abs(vref[index] - 1.243) gt 0.05
+  if ((at[index] ge 2.25) or (index eq 40)) and off
     echo "confirm: VREF is off its prediction at $&point; solving the point from the node sets"
     alter vrec dc = $&point
     op
     let const.vref[const.index] = v(vref)
     let const.supply[const.index] = -i(vrec)
     setplot const
-    let off = abs(vref[index] - 1.248) gt 0.05
+    let off = abs(vref[index] - 1.243) gt 0.05
     if off
       echo "Error: no operating point confirmed at $&point"
     end
@@ -61,7 +62,7 @@ let at = 2 + 0.01*vector(length(vref))
 let index = 0
 while index < length(at)
   let point = at[index]
-  let off = abs(vref[index] - 1.248) gt 0.05
+  let off = abs(vref[index] - 1.243) gt 0.05
   if (at[index] ge 2.25) and off
     echo "confirm: VREF is off its prediction at $&point; solving the point from the node sets"
     alter vrec dc = $&point
@@ -69,7 +70,7 @@ while index < length(at)
     let const.vref[const.index] = v(vref)
     let const.supply[const.index] = -i(vrec)
     setplot const
-    let off = abs(vref[index] - 1.248) gt 0.05
+    let off = abs(vref[index] - 1.243) gt 0.05
     if off
       echo "Error: no operating point confirmed at $&point"
     end

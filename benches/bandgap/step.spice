@@ -12,7 +12,7 @@ xdut vrec vref ready 0 bandgap
 ehalf half 0 vrec 0 0.5
 * Start every operating point at the predicted VREF and branch voltages: the core's zero-current
 * state is also an operating point, and a fresh start from the default guess can return it
-.nodeset v(vref)=1.248 v(xdut.x1)=0.6458 v(xdut.y)=1.429 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1

@@ -28,256 +28,130 @@ XQ2_21 VSS VSS C sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_22 VSS VSS C sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_23 VSS VSS C sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_24 VSS VSS C sky130_fd_pr__pnp_05v5_W3p40L3p40
-XR2A_1 VREF R2A_1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_2 R2A_1 R2A_2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_3 R2A_2 R2A_3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_4 R2A_3 R2A_4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_5 R2A_4 R2A_5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_6 R2A_5 R2A_6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_7 R2A_6 R2A_7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_8 R2A_7 R2A_8 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_9 R2A_8 R2A_9 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_10 R2A_9 R2A_10 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_11 R2A_10 R2A_11 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_12 R2A_11 R2A_12 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_13 R2A_12 R2A_13 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_14 R2A_13 R2A_14 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_15 R2A_14 R2A_15 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_16 R2A_15 R2A_16 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_17 R2A_16 R2A_17 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_18 R2A_17 R2A_18 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_19 R2A_18 R2A_19 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_20 R2A_19 R2A_20 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_21 R2A_20 R2A_21 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_22 R2A_21 R2A_22 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_23 R2A_22 R2A_23 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_24 R2A_23 R2A_24 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_25 R2A_24 R2A_25 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_26 R2A_25 R2A_26 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_27 R2A_26 R2A_27 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_28 R2A_27 R2A_28 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_29 R2A_28 R2A_29 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_30 R2A_29 R2A_30 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_31 R2A_30 R2A_31 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_32 R2A_31 R2A_32 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_33 R2A_32 R2A_33 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_34 R2A_33 R2A_34 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_35 R2A_34 R2A_35 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_36 R2A_35 R2A_36 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_37 R2A_36 R2A_37 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_38 R2A_37 R2A_38 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_39 R2A_38 R2A_39 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_40 R2A_39 R2A_40 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_41 R2A_40 R2A_41 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_42 R2A_41 R2A_42 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_43 R2A_42 R2A_43 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_44 R2A_43 R2A_44 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_45 R2A_44 R2A_45 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_46 R2A_45 R2A_46 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_47 R2A_46 R2A_47 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_48 R2A_47 R2A_48 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_49 R2A_48 R2A_49 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_50 R2A_49 R2A_50 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_51 R2A_50 R2A_51 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_52 R2A_51 R2A_52 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_53 R2A_52 R2A_53 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_54 R2A_53 R2A_54 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_55 R2A_54 R2A_55 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_56 R2A_55 R2A_56 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_57 R2A_56 R2A_57 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_58 R2A_57 R2A_58 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_59 R2A_58 R2A_59 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_60 R2A_59 R2A_60 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_61 R2A_60 R2A_61 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_62 R2A_61 R2A_62 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_63 R2A_62 R2A_63 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_64 R2A_63 R2A_64 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_65 R2A_64 R2A_65 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_66 R2A_65 R2A_66 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_67 R2A_66 R2A_67 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_68 R2A_67 R2A_68 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_69 R2A_68 R2A_69 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_70 R2A_69 R2A_70 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_71 R2A_70 R2A_71 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_72 R2A_71 R2A_72 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_73 R2A_72 R2A_73 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_74 R2A_73 R2A_74 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_75 R2A_74 R2A_75 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_76 R2A_75 R2A_76 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_77 R2A_76 R2A_77 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_78 R2A_77 R2A_78 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_79 R2A_78 R2A_79 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_80 R2A_79 R2A_80 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_81 R2A_80 R2A_81 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_82 R2A_81 R2A_82 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_83 R2A_82 R2A_83 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_84 R2A_83 R2A_84 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_85 R2A_84 R2A_85 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_86 R2A_85 R2A_86 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_87 R2A_86 R2A_87 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_88 R2A_87 R2A_88 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_89 R2A_88 R2A_89 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_90 R2A_89 R2A_90 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_91 R2A_90 R2A_91 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_92 R2A_91 R2A_92 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_93 R2A_92 R2A_93 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_94 R2A_93 R2A_94 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_95 R2A_94 R2A_95 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_96 R2A_95 R2A_96 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_97 R2A_96 R2A_97 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_98 R2A_97 R2A_98 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_99 R2A_98 R2A_99 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_100 R2A_99 R2A_100 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_101 R2A_100 R2A_101 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_102 R2A_101 R2A_102 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_103 R2A_102 R2A_103 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_104 R2A_103 R2A_104 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_105 R2A_104 R2A_105 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_106 R2A_105 R2A_106 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_107 R2A_106 R2A_107 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_108 R2A_107 R2A_108 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_109 R2A_108 R2A_109 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_110 R2A_109 R2A_110 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_111 R2A_110 R2A_111 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_112 R2A_111 R2A_112 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_113 R2A_112 R2A_113 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_114 R2A_113 R2A_114 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_115 R2A_114 R2A_115 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_116 R2A_115 R2A_116 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2A_117 R2A_116 A VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_1 VREF R2B_1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_2 R2B_1 R2B_2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_3 R2B_2 R2B_3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_4 R2B_3 R2B_4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_5 R2B_4 R2B_5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_6 R2B_5 R2B_6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_7 R2B_6 R2B_7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_8 R2B_7 R2B_8 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_9 R2B_8 R2B_9 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_10 R2B_9 R2B_10 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_11 R2B_10 R2B_11 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_12 R2B_11 R2B_12 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_13 R2B_12 R2B_13 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_14 R2B_13 R2B_14 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_15 R2B_14 R2B_15 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_16 R2B_15 R2B_16 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_17 R2B_16 R2B_17 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_18 R2B_17 R2B_18 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_19 R2B_18 R2B_19 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_20 R2B_19 R2B_20 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_21 R2B_20 R2B_21 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_22 R2B_21 R2B_22 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_23 R2B_22 R2B_23 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_24 R2B_23 R2B_24 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_25 R2B_24 R2B_25 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_26 R2B_25 R2B_26 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_27 R2B_26 R2B_27 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_28 R2B_27 R2B_28 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_29 R2B_28 R2B_29 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_30 R2B_29 R2B_30 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_31 R2B_30 R2B_31 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_32 R2B_31 R2B_32 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_33 R2B_32 R2B_33 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_34 R2B_33 R2B_34 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_35 R2B_34 R2B_35 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_36 R2B_35 R2B_36 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_37 R2B_36 R2B_37 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_38 R2B_37 R2B_38 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_39 R2B_38 R2B_39 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_40 R2B_39 R2B_40 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_41 R2B_40 R2B_41 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_42 R2B_41 R2B_42 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_43 R2B_42 R2B_43 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_44 R2B_43 R2B_44 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_45 R2B_44 R2B_45 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_46 R2B_45 R2B_46 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_47 R2B_46 R2B_47 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_48 R2B_47 R2B_48 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_49 R2B_48 R2B_49 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_50 R2B_49 R2B_50 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_51 R2B_50 R2B_51 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_52 R2B_51 R2B_52 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_53 R2B_52 R2B_53 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_54 R2B_53 R2B_54 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_55 R2B_54 R2B_55 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_56 R2B_55 R2B_56 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_57 R2B_56 R2B_57 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_58 R2B_57 R2B_58 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_59 R2B_58 R2B_59 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_60 R2B_59 R2B_60 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_61 R2B_60 R2B_61 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_62 R2B_61 R2B_62 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_63 R2B_62 R2B_63 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_64 R2B_63 R2B_64 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_65 R2B_64 R2B_65 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_66 R2B_65 R2B_66 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_67 R2B_66 R2B_67 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_68 R2B_67 R2B_68 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_69 R2B_68 R2B_69 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_70 R2B_69 R2B_70 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_71 R2B_70 R2B_71 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_72 R2B_71 R2B_72 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_73 R2B_72 R2B_73 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_74 R2B_73 R2B_74 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_75 R2B_74 R2B_75 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_76 R2B_75 R2B_76 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_77 R2B_76 R2B_77 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_78 R2B_77 R2B_78 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_79 R2B_78 R2B_79 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_80 R2B_79 R2B_80 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_81 R2B_80 R2B_81 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_82 R2B_81 R2B_82 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_83 R2B_82 R2B_83 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_84 R2B_83 R2B_84 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_85 R2B_84 R2B_85 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_86 R2B_85 R2B_86 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_87 R2B_86 R2B_87 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_88 R2B_87 R2B_88 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_89 R2B_88 R2B_89 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_90 R2B_89 R2B_90 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_91 R2B_90 R2B_91 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_92 R2B_91 R2B_92 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_93 R2B_92 R2B_93 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_94 R2B_93 R2B_94 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_95 R2B_94 R2B_95 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_96 R2B_95 R2B_96 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_97 R2B_96 R2B_97 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_98 R2B_97 R2B_98 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_99 R2B_98 R2B_99 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_100 R2B_99 R2B_100 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_101 R2B_100 R2B_101 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_102 R2B_101 R2B_102 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_103 R2B_102 R2B_103 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_104 R2B_103 R2B_104 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_105 R2B_104 R2B_105 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_106 R2B_105 R2B_106 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_107 R2B_106 R2B_107 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_108 R2B_107 R2B_108 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_109 R2B_108 R2B_109 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_110 R2B_109 R2B_110 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_111 R2B_110 R2B_111 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_112 R2B_111 R2B_112 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_113 R2B_112 R2B_113 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_114 R2B_113 R2B_114 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_115 R2B_114 R2B_115 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_116 R2B_115 R2B_116 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR2B_117 R2B_116 B VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_1 B R1_1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_2 R1_1 R1_2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_4 R1_3 R1_4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_5 R1_4 R1_5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_6 R1_5 R1_6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_7 R1_6 R1_7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_8 R1_7 R1_8 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_9 R1_8 R1_9 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_10 R1_9 R1_10 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_11 R1_10 R1_11 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_12 R1_11 R1_12 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_13 R1_12 R1_13 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_14 R1_13 R1_14 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_15 R1_14 R1_15 VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
-XR1_16 R1_15 C VSS sky130_fd_pr__res_high_po W=0.35 L=24.85
+XR2A_1 VREF R2A_1 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_2 R2A_1 R2A_2 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_3 R2A_2 R2A_3 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_4 R2A_3 R2A_4 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_5 R2A_4 R2A_5 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_6 R2A_5 R2A_6 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_7 R2A_6 R2A_7 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_8 R2A_7 R2A_8 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_9 R2A_8 R2A_9 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_10 R2A_9 R2A_10 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_11 R2A_10 R2A_11 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_12 R2A_11 R2A_12 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_13 R2A_12 R2A_13 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_14 R2A_13 R2A_14 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_15 R2A_14 R2A_15 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_16 R2A_15 R2A_16 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_17 R2A_16 R2A_17 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_18 R2A_17 R2A_18 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_19 R2A_18 R2A_19 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_20 R2A_19 R2A_20 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_21 R2A_20 R2A_21 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_22 R2A_21 R2A_22 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_23 R2A_22 R2A_23 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_24 R2A_23 R2A_24 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_25 R2A_24 R2A_25 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_26 R2A_25 R2A_26 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_27 R2A_26 R2A_27 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_28 R2A_27 R2A_28 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_29 R2A_28 R2A_29 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_30 R2A_29 R2A_30 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_31 R2A_30 R2A_31 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_32 R2A_31 R2A_32 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_33 R2A_32 R2A_33 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_34 R2A_33 R2A_34 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_35 R2A_34 R2A_35 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_36 R2A_35 R2A_36 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_37 R2A_36 R2A_37 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_38 R2A_37 R2A_38 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_39 R2A_38 R2A_39 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_40 R2A_39 R2A_40 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_41 R2A_40 R2A_41 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_42 R2A_41 R2A_42 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_43 R2A_42 R2A_43 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_44 R2A_43 R2A_44 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_45 R2A_44 R2A_45 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_46 R2A_45 R2A_46 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_47 R2A_46 R2A_47 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_48 R2A_47 R2A_48 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_49 R2A_48 R2A_49 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_50 R2A_49 R2A_50 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_51 R2A_50 R2A_51 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_52 R2A_51 R2A_52 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_53 R2A_52 R2A_53 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_54 R2A_53 R2A_54 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_55 R2A_54 R2A_55 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_56 R2A_55 R2A_56 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_57 R2A_56 R2A_57 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2A_58 R2A_57 A VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_1 VREF R2B_1 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_2 R2B_1 R2B_2 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_3 R2B_2 R2B_3 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_4 R2B_3 R2B_4 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_5 R2B_4 R2B_5 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_6 R2B_5 R2B_6 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_7 R2B_6 R2B_7 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_8 R2B_7 R2B_8 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_9 R2B_8 R2B_9 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_10 R2B_9 R2B_10 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_11 R2B_10 R2B_11 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_12 R2B_11 R2B_12 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_13 R2B_12 R2B_13 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_14 R2B_13 R2B_14 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_15 R2B_14 R2B_15 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_16 R2B_15 R2B_16 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_17 R2B_16 R2B_17 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_18 R2B_17 R2B_18 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_19 R2B_18 R2B_19 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_20 R2B_19 R2B_20 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_21 R2B_20 R2B_21 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_22 R2B_21 R2B_22 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_23 R2B_22 R2B_23 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_24 R2B_23 R2B_24 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_25 R2B_24 R2B_25 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_26 R2B_25 R2B_26 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_27 R2B_26 R2B_27 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_28 R2B_27 R2B_28 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_29 R2B_28 R2B_29 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_30 R2B_29 R2B_30 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_31 R2B_30 R2B_31 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_32 R2B_31 R2B_32 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_33 R2B_32 R2B_33 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_34 R2B_33 R2B_34 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_35 R2B_34 R2B_35 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_36 R2B_35 R2B_36 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_37 R2B_36 R2B_37 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_38 R2B_37 R2B_38 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_39 R2B_38 R2B_39 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_40 R2B_39 R2B_40 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_41 R2B_40 R2B_41 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_42 R2B_41 R2B_42 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_43 R2B_42 R2B_43 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_44 R2B_43 R2B_44 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_45 R2B_44 R2B_45 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_46 R2B_45 R2B_46 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_47 R2B_46 R2B_47 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_48 R2B_47 R2B_48 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_49 R2B_48 R2B_49 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_50 R2B_49 R2B_50 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_51 R2B_50 R2B_51 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_52 R2B_51 R2B_52 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_53 R2B_52 R2B_53 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_54 R2B_53 R2B_54 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_55 R2B_54 R2B_55 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_56 R2B_55 R2B_56 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_57 R2B_56 R2B_57 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR2B_58 R2B_57 B VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_1 B R1_1 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_2 R1_1 R1_2 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_4 R1_3 R1_4 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_5 R1_4 R1_5 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_6 R1_5 R1_6 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_7 R1_6 R1_7 VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
+XR1_8 R1_7 C VSS sky130_fd_pr__res_high_po W=0.35 L=50.67
 * amplifier
 XRT_1 VREC RT_1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=50
 XRT_2 RT_1 RT_2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=50
@@ -296,8 +170,8 @@ XMP2 X1 B T T sky130_fd_pr__pfet_g5v0d10v5 W=390 L=8 nf=39
 XMN3 X0 X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=70 L=8 nf=14
 XMN4 X1 X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=70 L=8 nf=14
 XMN5 Y X1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=35 L=8 nf=7
-XMP6 Y Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2
-XMP7 VREF Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=8
+XMP6 Y Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4
+XMP7 VREF Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=8
 * compensation
 XCC_1 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCC_2 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
@@ -307,11 +181,13 @@ XCC_5 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCC_6 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCC_7 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCC_8 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCC_9 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCC_10 X1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCFB_1 VREF B sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XCFB_2 VREF B sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XCFB_3 VREF B sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XCY_1 VREC Y sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCREF_1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCREF_1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 * start-up
 XMSS S Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2
 XMSL S X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8
@@ -322,20 +198,21 @@ XMSAB A SB B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XMSE X1 SB X0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XCS_1 S VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * ready
-XMRH H VREF VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8
+XMRH H R2A_30 VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8
 XMRHN H X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8
 XMRHIP HB H VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1
 XMRHIN HB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
-XMRU DU Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4
+XMRU DU Y VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8
 XMRUH DS HB DU VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1
 XMRUS D SB DS VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1
 XMRDS D SB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XMRDH D HB DD VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
-XMRD DD X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=8 nf=4
+XMRD DD X1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 nf=2
+XMRL D X0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8
 XMRDIP DB D VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1
 XMRDIN DB D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XMROP READY DB VREC VREC sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1
 XMRON READY DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
-XCD_1 D VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCD_1 D VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR_1 READY VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .ends bandgap

@@ -28,8 +28,8 @@ MOS_NETS = {
     "MSK": ("K", "S", "VREC", "VREC"),
     "MSAB": ("A", "SB", "B", "VSS"),
     "MSE": ("X1", "SB", "X0", "VSS"),
-    # READY: VREC over VREF sensed at H, then the delay on D and two inverters
-    "MRH": ("H", "VREF", "VREC", "VREC"),
+    # READY: VREC over a tap of R2A sensed at H, then the delay on D and two inverters
+    "MRH": ("H", "TAP", "VREC", "VREC"),
     "MRHN": ("H", "X0", "VSS", "VSS"),
     "MRHIP": ("HB", "H", "VREC", "VREC"),
     "MRHIN": ("HB", "H", "VSS", "VSS"),
@@ -38,7 +38,8 @@ MOS_NETS = {
     "MRUS": ("D", "SB", "DS", "VREC"),
     "MRDS": ("D", "SB", "VSS", "VSS"),
     "MRDH": ("D", "HB", "DD", "VSS"),
-    "MRD": ("DD", "X0", "VSS", "VSS"),
+    "MRD": ("DD", "X1", "VSS", "VSS"),
+    "MRL": ("D", "X0", "VSS", "VSS"),
     "MRDIP": ("DB", "D", "VREC", "VREC"),
     "MRDIN": ("DB", "D", "VSS", "VSS"),
     "MROP": ("READY", "DB", "VREC", "VREC"),
@@ -61,7 +62,7 @@ GROUPS = (
     ("amplifier", ("RT", "RK", "MP1", "MP2", "MN3", "MN4", "MN5", "MP6", "MP7")),
     ("compensation", ("CC", "CFB", "CY", "CREF")),
     ("start-up", ("MSS", "MSL", "MSIP", "MSIN", "MSK", "MSAB", "MSE", "CS")),
-    ("ready", ("MRH", "MRHN", "MRHIP", "MRHIN", "MRU", "MRUH", "MRUS", "MRDS", "MRDH", "MRD", "MRDIP", "MRDIN", "MROP", "MRON",
+    ("ready", ("MRH", "MRHN", "MRHIP", "MRHIN", "MRU", "MRUH", "MRUS", "MRDS", "MRDH", "MRD", "MRL", "MRDIP", "MRDIN", "MROP", "MRON",
                "CD", "CR")),
 )
 
@@ -102,6 +103,11 @@ def check_sizes(sizes, path="sizes"):
     within(positive(tail, "segment_length", where), kit.XHIGH_PO_MIN_L, kit.XHIGH_PO_MAX_L, "segment length", where)
     if whole(tail, "kick_segments", where) >= whole(tail, "segments", where):
         raise MinshuntError(f"{where}: the kick tap must leave fewer segments than the chain has")
+
+    ready = section(sizes, "ready", f"{path}: section [ready] is missing")
+    tap = whole(ready, "tap", f"{path} [ready]")
+    if not 1 <= tap < sizes["resistor"]["R2"]["segments"]:
+        raise MinshuntError(f"{path} [ready]: the tap must lie inside R2A's {sizes['resistor']['R2']['segments']} segments, not at {tap}")
 
     mos = section(sizes, "mos", f"{path}: the [mos.NAME] sections are missing")
     for name, nets in MOS_NETS.items():
@@ -156,8 +162,10 @@ def devices(sizes):
         found += [Device(f"{name}_{index + 1}", model, (nodes[index], nodes[index + 1], "VSS"), {"L": float(tail["segment_length"])})
                   for index in range(counts[name])]
 
-    # transistors
+    # transistors, MRH's gate on the R2A tap
+    tap = f"R2A_{sizes['ready']['tap']}"
     for name, nets in MOS_NETS.items():
+        nets = tuple(tap if net == "TAP" else net for net in nets)
         table = sizes["mos"][name]
         params = {"W": float(table["w"]), "L": float(table["l"])}
         if table.get("nf", 1) > 1:

@@ -537,7 +537,9 @@ class Sizer:
                     for name, value in (("R1", self.r1), ("R2", self.r2))}
         tail = {"width": self.tail.width, "segment_length": self.tail.segment_length, "segments": self.tail.segments,
                 "kick_segments": int(self.choices.get("startup", "kick_segments"))}
-        return {"core": {"ratio": self.ratio, "pnp": self.pnp}, "resistor": resistor, "tail": tail,
+        # READY's sensing tap, counted in segments from VREF
+        tap = round(self.choices.get("ready", "tap") * self.r2.segments)
+        return {"core": {"ratio": self.ratio, "pnp": self.pnp}, "resistor": resistor, "tail": tail, "ready": {"tap": tap},
                 "mos": {name: mos(device) for name, device in named.items()}, "cap": caps}
 
     def record(self):

@@ -60,7 +60,8 @@ class Model:
         stamp(conductance, supply_g, "A", "VSS", self.g_single)
         stamp(conductance, supply_g, "C", "VSS", self.g_array)
 
-        # Each transistor: drain, gate, source, its gm, gds and gate capacitances
+        # Each transistor: drain, gate, source, its gm, gds and gate capacitances. Every body here is
+        # its source's net, so the gate-body part of the gate's charge goes to the source too.
         for name, (drain, gate, source, point) in self.points.items():
             control = "TEST" if broken and name == "MN5" else gate
             if point.model == NFET_5V:
@@ -68,7 +69,7 @@ class Model:
             else:
                 transconductance(source, drain, source, control, point.gm)
             stamp(conductance, supply_g, drain, source, point.gds)
-            stamp(capacitance, supply_c, gate, source, max(point.cgs, 0.0))
+            stamp(capacitance, supply_c, gate, source, max(point.cgs, 0.0) + max(point.cgg - point.cgs - point.cgd, 0.0))
             stamp(capacitance, supply_c, gate, drain, max(point.cgd, 0.0))
         for (first, second), value in self.caps.items():
             stamp(capacitance, supply_c, first, second, value)

@@ -17,7 +17,8 @@ set num_threads=1
 dc vrec {{ (nominal) | g }} {{ (bottom) | g }} -{{ (step) | g }}
 dc vrec {{ (bottom) | g }} {{ (top) | g }} {{ (step) | g }}
 
-* copy both sweeps, then confirm each point above the headroom level
+* copy both sweeps, then confirm each point above the headroom level and at the low hold, whose
+* supply current is read
 setplot const
 let down = dc1.v(vref)
 let down_supply = -dc1.i(vrec)
@@ -27,7 +28,7 @@ let up_supply = -dc2.i(vrec)
 let vref = down
 let supply = down_supply
 let at = {{ (nominal) | g }} - {{ (step) | g }}*vector(length(vref))
-{{ confirm("vref", predicted, window, "at[index] ge " ~ level, "alter vrec dc = $&point") }}
+{{ confirm("vref", predicted, window, "(at[index] ge " ~ level ~ ") or (index eq " ~ low_index ~ ")", "alter vrec dc = $&point") }}
 let down = vref
 let down_supply = supply
 
