@@ -4,7 +4,10 @@ PYTHON ?= python3
 MINSHUNT = $(PYTHON) -m minshunt.cli
 
 # Every block, each with designs/NAME/sizing.json and signoff/NAME.toml
-BLOCKS = limiter
+BLOCKS = limiter bandgap
+
+# Blocks with a layout and hand-over views; the bandgap's come in later releases
+DRAWN = limiter
 
 .PHONY: all install tables plots size netlist draw views check layout update test pytest signoff report clean
 
@@ -31,8 +34,8 @@ plots: $(TABLES)
 size: $(BLOCKS:%=size-%)
 netlist: $(BLOCKS:%=netlist-%)
 draw: $(BLOCKS:%=draw-%)
-views: $(BLOCKS:%=views-%)
-layout: $(BLOCKS:%=layout-%)
+views: $(DRAWN:%=views-%)
+layout: $(DRAWN:%=layout-%)
 update: $(BLOCKS:%=update-%)
 signoff: $(BLOCKS:%=signoff-%)
 report: $(BLOCKS:%=report-%)
@@ -57,12 +60,19 @@ views-%: layout-%
 	$(MINSHUNT) views $*
 
 # Copy the drawn views, their netlists, the LEF and the model over the committed ones, after a change of sizes
-update-%: layout-%
-	$(MINSHUNT) draw $* --update
-	$(MINSHUNT) views $* --update
+update-limiter: layout-limiter
+	$(MINSHUNT) draw limiter --update
+	$(MINSHUNT) views limiter --update
 
-signoff-%: layout-% draw-% views-%
-	signoff run signoff/$*.toml
+update-bandgap:
+	$(MINSHUNT) draw bandgap --update
+
+signoff-limiter: layout-limiter draw-limiter views-limiter
+	signoff run signoff/limiter.toml
+
+# The bandgap is held on its schematic until its layout exists
+signoff-bandgap: draw-bandgap
+	signoff run signoff/bandgap.toml
 
 # After a whole sign-off: the predictions beside its figures, and the datasheet with its plots
 report-%: signoff-%

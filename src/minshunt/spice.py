@@ -106,8 +106,12 @@ def signoff_sim(config, bench, corner, out, at=(), samples=0, schematic=False, j
     done = subprocess.run(command, capture_output=True, text=True)
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "sim.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MinshuntError(f"signoff sim failed on {bench} at {corner}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    # signoff sim exits 1 when a row is missed, after printing every figure; only a run that
+    # ended without its closing line has failed
+    lines = (done.stdout + done.stderr).strip().splitlines()
+    finished = bool(lines) and lines[-1].startswith("Not a sign-off.")
+    if done.returncode != 0 and not (done.returncode == 1 and finished):
+        raise MinshuntError(f"signoff sim failed on {bench} at {corner}: {lines[-1:]}")
     return command, Path(out)
 
 
