@@ -10,8 +10,9 @@
 vrec vrec 0 pwl(0 2.34 1e-05 2.34 1.01e-05 2.46 5e-05 2.46 5.01e-05 2.34 9e-05 2.34 9.01e-05 {vdd} 0.00013 {vdd} 0.00023 1)
 xdut vrec vref ready 0 bandgap
 ehalf half 0 vrec 0 0.5
-* Start every operating point at the predicted VREF and branch voltages: the core's zero-current
-* state is also an operating point, and a fresh start from the default guess can return it
+* Start every operating point at the predicted VREF, the amplifier's output and the logic levels:
+* the core's zero-current state is also an operating point, and a fresh start from the default
+* guess can return it
 .nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control

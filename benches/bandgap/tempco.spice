@@ -9,8 +9,9 @@
 .option reltol=1e-4 itl1=1000 itl2=1000
 vrec vrec 0 {vdd}
 xdut vrec vref ready 0 bandgap
-* Start every operating point at the predicted VREF and branch voltages: the core's zero-current
-* state is also an operating point, and a fresh start from the default guess can return it
+* Start every operating point at the predicted VREF, the amplifier's output and the logic levels:
+* the core's zero-current state is also an operating point, and a fresh start from the default
+* guess can return it
 .nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control

@@ -1,6 +1,7 @@
 {% macro nodesets(guess, ports=("VREF", "READY")) %}
-* Start every operating point at the predicted VREF and branch voltages: the core's zero-current
-* state is also an operating point, and a fresh start from the default guess can return it
+* Start every operating point at the predicted VREF, the amplifier's output and the logic levels:
+* the core's zero-current state is also an operating point, and a fresh start from the default
+* guess can return it
 .nodeset {% for net, value in guess.items() %}v({{ net | lower if net in ports else "xdut." ~ (net | lower) }})={{ "%.4g" | format(value) }}{{ " " if not loop.last }}{% endfor %}
 
 {% endmacro %}
