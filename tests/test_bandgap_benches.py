@@ -135,3 +135,19 @@ def test_a_point_in_the_zero_current_state_is_caught_and_solved_again(tmp_path):
     assert caught > 0
     assert "no operating point confirmed" not in output
     assert figures["line"] < SPEC.row("line").high
+
+
+def test_tail_current_against_its_prediction(tmp_path):
+    # No bench prints the tail current, so an operating point reads the pair's two drain currents
+    predicted = SIZING["design"]["tail_current"]
+    model = "msky130_fd_pr__pfet_g5v0d10v5"
+
+    def edit(text):
+        start = text.index(".control")
+        probes = " ".join(f"@m.xdut.x{name}.{model}[id]" for name in ("mp1", "mp2"))
+        return (text[:start] + f".control\nset num_threads=1\nsave {probes} v(vref)\nop\n"
+                f"let tail = abs(@m.xdut.xmp1.{model}[id]) + abs(@m.xdut.xmp2.{model}[id])\nprint tail\n.endc\n.end\n")
+
+    figures, _ = run_bench(tmp_path, "tempco", "tt", 27, netlist_copy(tmp_path), edit=edit)
+    print(f"tail current {figures['tail'] * 1e9:.1f} nA in simulation, {predicted * 1e9:.1f} nA predicted")
+    assert abs(figures["tail"] / predicted - 1) < 0.1
