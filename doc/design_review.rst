@@ -4,8 +4,8 @@ Design review of the limiter
 The release 1 plan was read for three kinds of failure: in ordinary operation, at limits
 and mode changes, and against the budgets. That reading gave findings R1 to R10, and a
 second reading of the plan gave cases S1 to S3. Neither reading ran a simulation. Finding
-T4 comes from the review of the release 2 plan, which backed it with small ngspice runs, and
-U3 from the review of the amended release 2 plan. The
+T1 to T5 come from the review of the release 2 plan, which backed two of them with small ngspice
+runs, and U1 to U5 from the review of the amended release 2 plan. The
 table gives each finding with the part of the project that now carries its fix and the
 test or run that covers it. "Not built yet" means that the part comes in a later issue
 and stands as a row of ``signoff/pending``.
@@ -140,6 +140,29 @@ and stands as a row of ``signoff/pending``.
        ss, 125 C), which leaves about 9 mV at ``VB`` on the tighter side for the bandgap.
        On the limiter that ``minshunt size`` sized, the ``.ci/run`` of commit e87d192 gave
        2.3859 V (ff, -25 C) and 2.4214 V (ss, 125 C), which leaves about 19 mV at ``VB``.
+   * - T1
+     - A trim of the limiter's divider brings the clamp back to 2.400 V under the planted
+       divider fault, so the fault passes and the release 1 proof is lost.
+     - blocking
+     - No trim. The bandgap is sized untrimmed for its share of the accuracy budget.
+     - Not built yet: the divider fault on the pair of cells comes with the limiter on the
+       bandgap (``release2:limiter_on_bandgap``).
+   * - T2
+     - The feasibility amplifier's offset puts ``VREF`` outside 1.20 V to 1.28 V, and a fixed
+       ``READY`` level fails a quarter of the parts.
+     - blocking
+     - ``minshunt size bandgap`` sizes the pair and the mirror for a 3 sigma of 15 mV at
+       ``VREF`` from the kit's coefficients, and ``READY`` follows its own part: ``VREC``
+       against a tap of R2A, the start-up branch off, and a delay.
+     - The ``vref_least`` and ``vref_greatest`` rows held on the schematic (1.2215 V and
+       1.2581 V, 3 sigma of 40 samples), the 3 sigma prediction against the 40-sample run in
+       ``designs/bandgap/predicted.md``, and the ``ready_accuracy`` row, which stands open in
+       ``signoff/pending``.
+   * - T3
+     - A trim search returns to the run's temperature at every ``reset``.
+     - serious
+     - Release 2 has no trim search.
+     - Nothing runs a search, so nothing covers it.
    * - T4
      - ngspice drops the temperature coefficients of ``res_xhigh_po``, so every current that
        it sets stands still with temperature in simulation, and sign-off cannot see it.
@@ -151,7 +174,34 @@ and stands as a row of ``signoff/pending``.
        tc2.
      - ``designs/limiter/tempco.md``, and ``tests/test_tempco.py``, which holds one linear
        segment to the kit at 27 C and to the card's ratios worked by hand at -25 C and 125 C,
-       and must catch a swapped tc1 and a replacement run at 27 C.
+       and must catch a swapped tc1 and a replacement run at 27 C. The bandgap's R1 and R2
+       are ``res_high_po``, and its tail resistor is ``res_xhigh_po``: its ``sizing.json``
+       gives the tail and supply currents with and without the card's coefficients, and
+       ``tests/test_bandgap_benches.py`` holds the tail current of an operating point to its
+       prediction. The bandgap's run with linear resistors is not built yet.
+   * - T5
+     - The release 2 time bill was 25 minutes short.
+     - serious
+     - Benches that share conditions share a deck (``dc`` holds the line, headroom and supply
+       rows, ``step`` the step and ``READY`` release rows), and the costliest bandgap runs
+       were timed before the other benches were written.
+     - The README's timing table, with the speed index.
+   * - U1
+     - Blocking only the limiter's pull-up fails one of the step rows whatever the pull-down.
+     - blocking
+     - The hold-off cuts the limiter amplifier's tail until ``READY`` rises.
+     - Not built yet: it comes with the limiter on the bandgap
+       (``release2:limiter_on_bandgap`` and ``release2:startup``).
+   * - U2
+     - At 1 kOhm a one-bit pause takes ``VREC`` to about 0.2 V, so every re-arm is a restart
+       of the bandgap from charged nodes.
+     - serious
+     - The ``restart`` bench feeds ``VREC`` from 2.4 V through 1 kOhm into 1 nF with the
+       source at 0 V for one bit, and at 10 kOhm it is the carrier pause that ``READY`` rides.
+     - The ``restart_time`` and ``restart_accuracy`` rows held on the schematic (the second
+       stands open in ``signoff/pending``), and ``tests/test_bandgap_benches.py``, in which
+       ``READY`` stays high through the 10 kOhm pause at every corner and temperature and a
+       copy without its delay falls in it.
    * - U3
      - Release 1 took 2,272 s on a busy two-core machine and 1,061 s on a quiet one, so a
        release 2 bill made at the quiet machine's pace passes 60 minutes on the busy one.
@@ -162,3 +212,20 @@ and stands as a row of ``signoff/pending``.
        from 624 s to 456 s when both trees ran side by side.
      - The time-step study and the timing tables in the README, and ``tests/test_ceiling.py``,
        which holds the committed decks to the ceiling of ``conditions.toml``.
+   * - U4
+     - A divider ratio taken from the equations' ``VREF`` sits 11.6 mV off at the clamp.
+     - serious
+     - The ratio comes from the tool's own runs of the committed bandgap netlist.
+     - Not built yet: it comes with the limiter on the bandgap
+       (``release2:accuracy_budget``).
+   * - U5
+     - A point that lands in the zero-current state is solved again from the same guess and
+       returns the same state.
+     - minor
+     - Every ``tempco`` point of the bandgap, and every ``dc`` point above the headroom level
+       and at the 2.0 V hold, is confirmed by ``VREF``, and a point that fails is solved again from node sets at the predicted ``VREF``, the amplifier's
+       output and the logic levels. The pnp nodes are left out of the node sets, because a
+       27 C guess there pushes a solve at -25 C into the zero state.
+     - ``tests/test_bandgap_benches.py``, which holds the output mirror off through both ``dc``
+       sweeps and requires the deck to catch those points and solve them again, and
+       ``test_temperature_sweep_agrees_with_separate_runs``.

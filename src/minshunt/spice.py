@@ -109,7 +109,8 @@ def signoff_sim(config, bench, corner, out, at=(), samples=0, schematic=False, j
     # signoff sim exits 1 when a row is missed, after printing every figure; only a run that
     # ended without its closing line has failed
     lines = (done.stdout + done.stderr).strip().splitlines()
-    finished = bool(lines) and lines[-1].startswith("Not a sign-off.")
+    printed = done.stdout.strip().splitlines()
+    finished = bool(printed) and printed[-1].startswith("Not a sign-off.")
     if done.returncode != 0 and not (done.returncode == 1 and finished):
         raise MinshuntError(f"signoff sim failed on {bench} at {corner}: {lines[-1:]}")
     return command, Path(out)

@@ -30,9 +30,13 @@ def temperature_step(sweep, vref, low, high, error):
     Near an extreme VREF is a parabola, which a step h misses by at most its curvature times h^2/8."""
     sweep = np.asarray(sweep, dtype=float)
     vref = np.asarray(vref, dtype=float)
-    if len(sweep) < 3 or len(sweep) != len(vref):
+    if len(sweep) != len(vref):
+        raise MinshuntError(f"the predicted sweep has {len(sweep)} temperatures and {len(vref)} values of VREF")
+    if len(sweep) < 3:
         raise MinshuntError("the temperature step needs three or more predicted points")
     spacing = float(sweep[1] - sweep[0])
+    if spacing == 0 or not np.allclose(np.diff(sweep), spacing):
+        raise MinshuntError("the predicted sweep's temperatures must move in even steps")
     curvature = float(np.max(np.abs(np.diff(vref, 2)))) / spacing**2
     for step in TEMPERATURE_STEPS:
         count = (high - low) / step

@@ -99,7 +99,10 @@ def check_sizes(sizes, path="sizes"):
 
     tail = section(sizes, "tail", f"{path}: section [tail] is missing")
     where = f"{path} [tail]"
-    kit.xhigh_po(positive(tail, "width", where))
+    try:
+        kit.xhigh_po(positive(tail, "width", where))
+    except MinshuntError as error:
+        raise MinshuntError(f"{where}: {error}") from None
     within(positive(tail, "segment_length", where), kit.XHIGH_PO_MIN_L, kit.XHIGH_PO_MAX_L, "segment length", where)
     if whole(tail, "kick_segments", where) >= whole(tail, "segments", where):
         raise MinshuntError(f"{where}: the kick tap must leave fewer segments than the chain has")

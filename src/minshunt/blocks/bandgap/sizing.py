@@ -206,7 +206,6 @@ class Sizer:
         from minshunt.blocks.bandgap import circuit
 
         found = {}
-        tables = self.tables.table(PFET, "tt").grid
         for section in ("startup", "ready"):
             table = self.choices.tables.get(section)
             if not isinstance(table, dict):
@@ -215,16 +214,12 @@ class Sizer:
                 if not isinstance(value, list):
                     continue
                 where = f"{self.choices.path} [{section}] {key}"
-                if len(value) != 3 or not all(isinstance(item, (int, float)) for item in value) or int(value[2]) != value[2] or value[2] < 1:
+                numbers = all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value)
+                if len(value) != 3 or not numbers or int(value[2]) != value[2] or value[2] < 1:
                     raise MinshuntError(f"{where}: give width, length and a whole number of fingers, not {value!r}")
-                width, length, fingers = float(value[0]), float(value[1]), int(value[2])
-                finger = width / fingers
-                if not any(abs(finger - table_width) < 1e-9 for table_width in tables.widths):
-                    raise MinshuntError(f"{where}: finger width {finger:g} um is not a table width {list(tables.widths)}")
-                if not any(abs(length - table_length) < 1e-9 for table_length in tables.lengths):
-                    raise MinshuntError(f"{where}: length {length:g} um is not a table length {list(tables.lengths)}")
-                found[key] = (finger, length, fingers)
+                found[key] = (float(value[0]), float(value[1]), int(value[2]), where)
         named = {}
+        used = set()
         for name in circuit.MOS_NETS:
             if not name.startswith(("MS", "MR")):
                 continue
@@ -233,8 +228,19 @@ class Sizer:
                 key = "switch_p" if circuit.kind(name) == "pfet" else "switch_n"
             if key not in found:
                 raise MinshuntError(f"{self.choices.path}: no size for {name} ({key})")
-            finger, length, fingers = found[key]
-            named[name] = Device(PFET if circuit.kind(name) == "pfet" else NFET, length, finger, fingers)
+            width, length, fingers, where = found[key]
+            model = PFET if circuit.kind(name) == "pfet" else NFET
+            grid = self.tables.table(model, "tt").grid
+            finger = width / fingers
+            if not any(abs(finger - table_width) < 1e-9 for table_width in grid.widths):
+                raise MinshuntError(f"{where}: finger width {finger:g} um is not a table width {list(grid.widths)}")
+            if not any(abs(length - table_length) < 1e-9 for table_length in grid.lengths):
+                raise MinshuntError(f"{where}: length {length:g} um is not a table length {list(grid.lengths)}")
+            used.add(key)
+            named[name] = Device(model, length, finger, fingers)
+        unused = sorted(set(found) - used)
+        if unused:
+            raise MinshuntError(f"{self.choices.path}: no transistor takes the sizes {', '.join(unused)}")
         return named
 
     def tail_resistance(self, corner, temperature, coefficients=False):
@@ -246,7 +252,10 @@ class Sizer:
         """Segments of the tail chain that give the tail current at tt, 27 C and the nominal supply."""
         width = self.choices.get("tail", "width")
         length = self.choices.get("tail", "segment_length")
-        kit.xhigh_po(width)
+        try:
+            kit.xhigh_po(width)
+        except MinshuntError as error:
+            raise MinshuntError(f"{self.choices.path} [tail]: {error}") from None
         current = self.choices.get("amplifier", "tail_current")
         typical = self.typical()
         self.tail = Resistor(width, length, 1)
@@ -535,14 +544,21 @@ class Sizer:
             caps[name] = {"w": side, "l": side, "units": units}
         resistor = {name: {"width": value.width, "segment_length": value.segment_length, "segments": value.segments}
                     for name, value in (("R1", self.r1), ("R2", self.r2))}
+        kick = self.choices.get("startup", "kick_segments")
+        if kick != int(kick):
+            raise MinshuntError(f"{self.choices.path} [startup]: kick_segments must be a whole number, not {kick:g}")
         tail = {"width": self.tail.width, "segment_length": self.tail.segment_length, "segments": self.tail.segments,
-                "kick_segments": int(self.choices.get("startup", "kick_segments"))}
+                "kick_segments": int(kick)}
         # READY's sensing tap, counted in segments from VREF
         tap = round(self.choices.get("ready", "tap") * self.r2.segments)
         return {"core": {"ratio": self.ratio, "pnp": self.pnp}, "resistor": resistor, "tail": tail, "ready": {"tap": tap},
                 "mos": {name: mos(device) for name, device in named.items()}, "cap": caps}
 
     def record(self):
+        from minshunt.blocks.bandgap import circuit
+
+        # the sizes must load as the netlist reads them before any prediction is made
+        circuit.check_sizes(self.sizes(), f"the sizes from {self.choices.path}")
         tempco, places = self.predictions()
         parts = self.sigma_parts()
         sigma = math.sqrt(sum(value**2 for value in parts.values()))
