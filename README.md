@@ -513,6 +513,72 @@ runs its row on the extraction of the patched copy's layout, where a bench finds
 inner nets that are labelled in the top cell, so the layout names `VB` and `G`, which the
 `dc` bench probes, with labels that carry no pin shape.
 
+## Bandgap
+
+The bandgap of release 2 is sized, netlisted and held on its schematic. Its xschem
+schematic, layout and hand-over views come in later issues, so `signoff/bandgap.toml` holds
+every row to the schematic netlist and `signoff/pending` lists each row with its schematic
+figure.
+
+| port | function |
+|---|---|
+| `VREC` | supply, the clamped rectifier output |
+| `VREF` | reference output, near 1.24 V |
+| `READY` | high (at `VREC`) once `VREF` has settled |
+| `VSS` | ground and substrate |
+
+The core is a Kuijk cell: the amplifier forces equal voltages on one `pnp_05v5_W3p40L3p40`
+under R2A and on R1 in series with 24 parallel pnps under R2B. The amplifier's pfet pair
+drives an nfet mirror and the second stage `MN5`, whose current the output mirror `MP6` and
+`MP7` copies eight times into both branches. The pair's tail is a `res_xhigh_po` chain from
+`VREC`. A tail copied from the output mirror would let the amplifier switch its own bias off,
+which is a second zero-current state. The sizes below are those of
+`designs/bandgap/sizing.json`, which `minshunt size bandgap` wrote from
+`designs/bandgap/choices.toml` and `designs/bandgap/conditions.toml`.
+
+| part | devices | size |
+|---|---|---|
+| core | `Q1`, and `Q2` as 24 parallel instances | `pnp_05v5_W3p40L3p40` |
+| R1, R2A, R2B | `res_high_po_0p35` chains | 8, 58 and 58 segments of 50.67 µm |
+| tail | `res_xhigh_po_0p35` chain from `VREC` to the tail, tapped one segment above it | 12 segments of 50 µm |
+| input pair | `MP1`, `MP2`, `pfet_g5v0d10v5`, body on the tail | 390 µm (39 fingers) by 8 µm |
+| mirror | `MN3`, `MN4`, `nfet_g5v0d10v5` | 70 µm (14 fingers) by 8 µm |
+| second stage | `MN5`, `nfet_g5v0d10v5` | 35 µm (7 fingers) by 8 µm |
+| output mirror | `MP6` and `MP7`, `pfet_g5v0d10v5` | 1 µm and 8 µm (8 fingers) by 4 µm |
+| compensation | `CC` from `MN5`'s gate to `VSS`, `CFB` from `VREF` to `B`, `CY` from `VREC` to `MP6`'s gate, `CREF` on `VREF` | 10 units of 20 µm, 3 of 14 µm, one of 10 µm and one of 18 µm |
+
+The start-up branch acts while node `S` is low. `MSK` bypasses all but one segment of the
+tail chain so that the pair's large gate capacitance charges within a few microseconds, and
+`MSAB` and `MSE` hold the pair's gates and the mirror's drains together, so that `MN5` starts
+at the mirror's current. `MSS` charges `S` from the output mirror once current flows, and
+`MSL` pulls it down again if that current fails. `READY` compares `VREC` with a tap of R2A
+(30 segments from `VREF`), so a one-bit carrier pause at 10 kΩ, which takes `VREC` to about
+1.88 V, leaves it high. Once the start-up has let go, the delay node `D` charges from the
+output mirror, and two inverters drive `READY`. Every start-up and `READY` transistor is
+given in `choices.toml` as a width, length and finger count at a table width and length.
+
+The benches under `benches/bandgap/` are written by `minshunt draw bandgap` from templates:
+`tempco` (one `dc temp` sweep from -25 °C to 125 °C a run, at the step that keeps the error
+of the highest and lowest `VREF` under 0.1 mV), `dc` (line, headroom swept down and then up,
+and the supply current at 2.0 V and 2.46 V), `start` (1 µs and 1 ms ramps from 0 V),
+`restart` (the 1 kΩ carrier pause), `step` (the steps between 2.34 V and 2.46 V and the ramp
+down to 1.0 V) and `ac` (rejection from 10 Hz to 30 MHz). The core's zero-current state is a
+valid operating point, so every `tempco` point, and every `dc` point above the headroom level
+and at the 2.0 V hold, is confirmed against the predicted `VREF`, and a point that fails is
+solved again from node sets at the predicted `VREF`, the amplifier's output and the logic
+levels.
+
+On the schematic, the sign-off of commit 8e61ecd met every row except three:
+`ready_accuracy` (0.789 at ff, 125 °C, 1 µs ramp), `restart_accuracy` (0.111 at ss, 27 °C)
+and `psrr_worst` (11.9 dB at ff, 125 °C). After the start-up lets go, `VREF` overshoots to
+about 2 V and rings for 20 µs to 30 µs, and `READY`'s delay charges from the output mirror,
+whose current the overshoot multiplies, so `READY` rises before `VREF` settles. Ripple reaches
+`VREF` through the output mirror, the tail chain and `READY`'s sensing at once, and the loop's
+phase margin of 37° to 47° peaks it near the 55 kHz to 65 kHz crossover.
+`designs/bandgap/predicted.md`, which `minshunt report bandgap` writes, holds each prediction
+of `sizing.json` beside its simulation, and `doc/bandgap_study.rst` records the start-up and
+`READY` designs that were tried.
+
 ## Timing
 
 The time of `make tables` in a run is the machine's speed index, since machines differ by a
