@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from minshunt.kit import devices as kit
 from minshunt.templates import render
 
 
@@ -16,6 +17,20 @@ class Device:
     def card(self):
         values = " ".join(f"{key}={_number(value)}" for key, value in self.params.items())
         return f"X{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
+
+
+def transistor(name, table, nets):
+    """The device of a [mos.NAME] size table: kind, w, l and fingers."""
+    params = {"W": float(table["w"]), "L": float(table["l"])}
+    if table.get("nf", 1) > 1:
+        params["nf"] = table["nf"]
+    return Device(name, {"pfet": kit.PFET_5V, "nfet": kit.NFET_5V}[table["kind"]], nets, params)
+
+
+def mim_bank(name, nets, table, separator=""):
+    """One MIM instance for each unit of a [cap.NAME] size table."""
+    return [Device(f"{name}{separator}{index}", kit.MIM, nets, {"W": float(table["w"]), "L": float(table["l"])})
+            for index in range(1, table["units"] + 1)]
 
 
 def _number(value):

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from minshunt.errors import MinshuntError
+from minshunt.kit import devices as kit
 
 
 def read_sizes(path):
@@ -53,3 +54,32 @@ def whole(table, key, where, default=None):
 def within(value, low, high, what, where):
     if not low <= value <= high:
         raise MinshuntError(f"{where}: {what} {value:g} um is outside the kit's {low:g} to {high:g} um")
+
+
+def check_transistors(sizes, path, kinds):
+    """Each transistor of kinds ({name: 'pfet' or 'nfet'}) present, of its kind, within the kit's length and finger width."""
+    mos = section(sizes, "mos", f"{path}: the [mos.NAME] sections are missing")
+    for name, expected in kinds.items():
+        where = f"{path} [mos.{name}]"
+        table = section(mos, name, f"{where} is missing")
+        if table.get("kind") != expected:
+            raise MinshuntError(f"{where}: kind must be '{expected}', not {table.get('kind')!r}")
+        width = positive(table, "w", where)
+        length = positive(table, "l", where)
+        fingers = whole(table, "nf", where, default=1)
+        within(length, kit.MOS_MIN_L, kit.MOS_MAX_L, "length", where)
+        within(width / fingers, kit.MOS_MIN_FINGER_W, kit.MOS_MAX_FINGER_W, "finger width", where)
+    extra = sorted(set(mos) - set(kinds))
+    if extra:
+        raise MinshuntError(f"{path}: unknown transistors {', '.join(extra)}")
+
+
+def check_capacitors(sizes, path, names):
+    """Each MIM bank of names present, with sides within the kit's and a whole number of units."""
+    caps = section(sizes, "cap", f"{path}: the [cap.NAME] sections are missing")
+    for name in names:
+        where = f"{path} [cap.{name}]"
+        table = section(caps, name, f"{where} is missing")
+        within(positive(table, "w", where), kit.MIM_MIN_SIDE, kit.MIM_MAX_SIDE, "side w", where)
+        within(positive(table, "l", where), kit.MIM_MIN_SIDE, kit.MIM_MAX_SIDE, "side l", where)
+        whole(table, "units", where)

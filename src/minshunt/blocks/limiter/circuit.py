@@ -2,11 +2,10 @@
 
 from minshunt.errors import MinshuntError
 from minshunt.kit import devices as kit
-from minshunt.netlist import Device
-from minshunt.sizes import positive, read_sizes, section, whole, within
+from minshunt.netlist import Device, mim_bank, transistor
+from minshunt.sizes import check_capacitors, check_transistors, positive, read_sizes, section, whole, within
 
 PORTS = ("VREC", "VREF", "VSS")
-MODELS = {"nfet": kit.NFET_5V, "pfet": kit.PFET_5V}
 
 # Drain, gate, source and body of every transistor
 MOS_NETS = {
@@ -55,30 +54,8 @@ def check_sizes(sizes, path="sizes"):
         within(positive(table, "segment_length", where), kit.XHIGH_PO_MIN_L, kit.XHIGH_PO_MAX_L, "segment length", where)
         whole(table, "segments", where)
 
-    mos = section(sizes, "mos", f"{path}: the [mos.NAME] sections are missing")
-    for name in MOS_NETS:
-        where = f"{path} [mos.{name}]"
-        table = section(mos, name, f"{where} is missing")
-        kind = table.get("kind")
-        expected = "pfet" if MOS_NETS[name][3] == "VREC" else "nfet"
-        if kind != expected:
-            raise MinshuntError(f"{where}: kind must be '{expected}', not {kind!r}")
-        width = positive(table, "w", where)
-        length = positive(table, "l", where)
-        fingers = whole(table, "nf", where, default=1)
-        within(length, kit.MOS_MIN_L, kit.MOS_MAX_L, "length", where)
-        within(width / fingers, kit.MOS_MIN_FINGER_W, kit.MOS_MAX_FINGER_W, "finger width", where)
-    extra = sorted(set(mos) - set(MOS_NETS))
-    if extra:
-        raise MinshuntError(f"{path}: unknown transistors {', '.join(extra)}")
-
-    caps = section(sizes, "cap", f"{path}: the [cap.NAME] sections are missing")
-    for name in CAP_NETS:
-        where = f"{path} [cap.{name}]"
-        table = section(caps, name, f"{where} is missing")
-        within(positive(table, "w", where), kit.MIM_MIN_SIDE, kit.MIM_MAX_SIDE, "side w", where)
-        within(positive(table, "l", where), kit.MIM_MIN_SIDE, kit.MIM_MAX_SIDE, "side l", where)
-        whole(table, "units", where)
+    check_transistors(sizes, path, {name: "pfet" if MOS_NETS[name][3] == "VREC" else "nfet" for name in MOS_NETS})
+    check_capacitors(sizes, path, CAP_NETS)
 
 
 def _resistor_chain(prefix, start, end, table, inner):
@@ -105,15 +82,9 @@ def devices(sizes):
 
     # transistors
     for name, nets in MOS_NETS.items():
-        table = sizes["mos"][name]
-        params = {"W": float(table["w"]), "L": float(table["l"])}
-        if table.get("nf", 1) > 1:
-            params["nf"] = table["nf"]
-        found.append(Device(name, MODELS[table["kind"]], nets, params))
+        found.append(transistor(name, sizes["mos"][name], nets))
 
     # loop capacitors, one instance a unit
     for name, nets in CAP_NETS.items():
-        table = sizes["cap"][name]
-        for index in range(1, table["units"] + 1):
-            found.append(Device(f"{name}{index}", kit.MIM, nets, {"W": float(table["w"]), "L": float(table["l"])}))
+        found += mim_bank(name, nets, sizes["cap"][name])
     return found
