@@ -634,6 +634,27 @@ machine's tables at about 30 s.
 At 50 ns a `step` run took 24 s to 26 s and an `ask` run 13 s to 14 s (the time-step study
 above).
 
+### Cost of one bandgap run
+
+The bandgap's schematic netlist holds 25 pnps, 136 resistor segments, 29 transistors and 18
+MIM units. The table gives the CPU seconds of one ngspice process on one core for a deck that
+the sign-off run of commit 8e61ecd wrote, run again by hand in a copy of its run folder with
+signoff's `.spiceinit`, pinned to one core while a `.ci/run` used others, with the machine's
+tables at 31 s. The 1 ms `start` run and a mismatch sample of `tempco`, the two costs that
+the plan's time bill asked for, are among them.
+
+| bench | place | CPU s | runs in the spec rows |
+|---|---|---|---|
+| `tempco`, one mismatch sample swept from -25 °C to 125 °C | tt | 0.6 | 120 |
+| `dc`, both sweeps | tt, 27 °C | 10.9 | 9 |
+| `start`, 1 µs ramp | tt, 27 °C | 1.3 | 9 |
+| `start`, 1 ms ramp | tt, 27 °C | 12.5 | 9 |
+| `restart` | tt, 27 °C | 1.9 | 9 |
+| `step` | tt, 27 °C | 3.8 | 9 |
+| `ac` | tt, 27 °C | 0.6 | 9 |
+
+The spec rows thus take about 350 CPU seconds, under three minutes on two cores.
+
 ### Why the sized limiter's spec rows took longer than the first cut's
 
 The first cut (commit 0b44b23) and the sized limiter (commit e3e7f35) run the same five
