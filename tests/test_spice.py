@@ -82,10 +82,15 @@ def test_the_cpu_seconds_agree_with_gnu_time(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("* rc driven at 1 MHz\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 sin(0 1 1meg)\n.control\n"
                     "tran 1n 300u 0 1n\n.endc\n.end\n")
-    _, cpu = run_deck_timed(deck, tmp_path / "run")
-    timed = subprocess.run(["/usr/bin/time", "-f", "%U %S", "ngspice", "-b", str(deck)], cwd=tmp_path,
-                           capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path / "run")))
-    user, system = map(float, timed.stderr.strip().splitlines()[-1].split())
-    print(f"run_deck_timed {cpu:.2f} s, GNU time {user + system:.2f} s")
+    # Time three runs each way and compare the least: on a shared machine one run's CPU time was
+    # seen to double while the cores' other threads were busy
+    ours, gnu = [], []
+    for _ in range(3):
+        ours.append(run_deck_timed(deck, tmp_path / "run")[1])
+        timed = subprocess.run(["/usr/bin/time", "-f", "%U %S", "ngspice", "-b", str(deck)], cwd=tmp_path,
+                               capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path / "run")))
+        user, system = map(float, timed.stderr.strip().splitlines()[-1].split())
+        gnu.append(user + system)
+        print(f"run_deck_timed {ours[-1]:.2f} s, GNU time {gnu[-1]:.2f} s")
     # Two runs of a second each differ by up to a quarter here, so the window only needs to catch a factor of 2
-    assert 0.6 < cpu / (user + system) < 1.6
+    assert 0.6 < min(ours) / min(gnu) < 1.6
