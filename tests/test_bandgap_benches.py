@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, apply_fault
+from minshunt.blocks.bandgap.sizing import Conditions
 from minshunt.spec import Spec
 from minshunt.spice import corner_header, kit_spiceinit
 
@@ -19,6 +20,9 @@ PLACES = [(corner.name, temperature) for corner in SPEC.corners for temperature 
 
 # VREF of a run that reached the operating state, against the prediction at tt and 27 C
 WINDOW = 0.05
+
+# Source resistance of the carrier pause that READY rides
+PAUSE = Conditions(ROOT / "designs/bandgap/conditions.toml").get("pause", "rs")
 
 
 def netlist_copy(folder, fault=None):
@@ -83,15 +87,14 @@ def test_start_up_removed_stays_in_the_zero_current_state(tmp_path):
 
 @pytest.mark.parametrize("corner, temperature", PLACES, ids=[f"{corner}{temperature}" for corner, temperature in PLACES])
 def test_ready_holds_through_the_carrier_pause(tmp_path, corner, temperature):
-    rs = 10e3
-    figures, _ = run_bench(tmp_path, "restart", corner, temperature, netlist_copy(tmp_path), {"rs": f"{rs:g}"})
+    figures, _ = run_bench(tmp_path, "restart", corner, temperature, netlist_copy(tmp_path), {"rs": f"{PAUSE:g}"})
     print(f"VREC dips to {figures['vrec_least']:.3f} V; READY stays {figures['ready_hold']:.3f} V above half of VREC")
     assert figures["ready_hold"] > 0
 
 
 def test_ready_without_its_delay_falls_in_the_carrier_pause(tmp_path):
     netlist = netlist_copy(tmp_path, "bandgap_ready_no_delay.patch")
-    figures, _ = run_bench(tmp_path, "restart", "tt", 27, netlist, {"rs": "10e3"})
+    figures, _ = run_bench(tmp_path, "restart", "tt", 27, netlist, {"rs": f"{PAUSE:g}"})
     print(f"READY falls to {figures['ready_hold']:.3f} V from half of VREC")
     assert figures["ready_hold"] < 0
 

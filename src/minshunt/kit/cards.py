@@ -6,7 +6,7 @@ from functools import cache
 
 from minshunt.errors import MinshuntError
 from minshunt.kit import kit_file
-from minshunt.kit.devices import NFET_5V, PFET_5V
+from minshunt.kit.devices import HIGH_PO, NFET_5V, PFET_5V, XHIGH_PO
 
 CONTINUOUS = "libs.tech/combined/continuous"
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
@@ -25,6 +25,21 @@ def _find(pattern, text, what, source):
     if not match:
         raise MinshuntError(f"the kit's {source} has no {what} in the form the sizing reads")
     return [float(group) for group in match.groups()]
+
+
+def _corner_value(name, what, source):
+    """A parameter of a corner file, written as base + corner_factor * step, at the corner."""
+    base, step = _find(rf"{name}\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}", _text(source), what, source)
+    return base + step
+
+
+def _subckt(models, name, source):
+    """The card of a subcircuit of a model file, and where it starts."""
+    start = models.find(f".subckt  {name} ")
+    end = models.find(f".ends {name}", start)
+    if start < 0 or end < 0:
+        raise MinshuntError(f"the kit's {source} has no {name} subcircuit")
+    return models[start:end], start
 
 
 @dataclass(frozen=True)
@@ -85,20 +100,11 @@ class Mim:
 
 @cache
 def xhigh_po():
-    sheet = {}
-    for corner in RES_CORNERS:
-        text = _text(f"parameters_res_{corner}.spice")
-        base, step = _find(rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}",
-                           text, "xhigh_po sheet resistance", f"parameters_res_{corner}.spice")
-        sheet[corner] = base + step
+    sheet = {corner: _corner_value("sw_sky130_fd_pr__res_xhigh_po_rs", "xhigh_po sheet resistance", f"parameters_res_{corner}.spice")
+             for corner in RES_CORNERS}
 
     source = "models_resistors.spice"
-    models = _text(source)
-    start = models.find(".subckt  sky130_fd_pr__res_xhigh_po ")
-    end = models.find(".ends sky130_fd_pr__res_xhigh_po", start)
-    if start < 0 or end < 0:
-        raise MinshuntError(f"the kit's {source} has no res_xhigh_po subcircuit")
-    card = models[start:end]
+    card, _ = _subckt(_text(source), XHIGH_PO, source)
     length_offset, = _find(rf"leff\s*=\s*\{{l-{NUMBER}\}}", card, "effective length", source)
     width_offset, = _find(rf"weff\s*=\s*\{{w-{NUMBER}\+2\*sw_polycd\}}", card, "effective width", source)
     crowding, crowding_width = _find(rf"rbody0\s*=\s*\{{sw_sky130_fd_pr__res_xhigh_po_rs\*leff/\(weff-{NUMBER}\*max\({NUMBER}-w,0\)\)\}}",
@@ -116,14 +122,8 @@ def xhigh_po():
 
 @cache
 def mim():
-    area, growth = {}, {}
-    for corner in CAP_CORNERS:
-        source = f"parameters_cap_{corner}.spice"
-        text = _text(source)
-        base, step = _find(rf"sw_cap_mim_ca\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}", text, "MIM capacitance", source)
-        area[corner] = base + step
-        base, step = _find(rf"sw_cap_mim_dw\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}", text, "MIM edge growth", source)
-        growth[corner] = (base + step) * 1e6
+    area = {corner: _corner_value("sw_cap_mim_ca", "MIM capacitance", f"parameters_cap_{corner}.spice") for corner in CAP_CORNERS}
+    growth = {corner: _corner_value("sw_cap_mim_dw", "MIM edge growth", f"parameters_cap_{corner}.spice") * 1e6 for corner in CAP_CORNERS}
     return Mim(area, growth)
 
 
@@ -184,25 +184,13 @@ class HighPo:
 
 @cache
 def high_po():
-    sheet = {}
-    for corner in RES_CORNERS:
-        source = f"parameters_res_{corner}.spice"
-        base, step = _find(rf"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}",
-                           _text(source), "high_po sheet resistance", source)
-        sheet[corner] = base + step
-    polycd = {}
-    for process in ("tt", "ss", "ff"):
-        source = f"parameters_fet_{process}.spice"
-        base, step = _find(rf"sw_polycd\s*=\s*\{{{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\}}", _text(source), "poly CD", source)
-        polycd[process] = base + step
+    sheet = {corner: _corner_value("sw_sky130_fd_pr__res_high_po_rs", "high_po sheet resistance", f"parameters_res_{corner}.spice")
+             for corner in RES_CORNERS}
+    polycd = {process: _corner_value("sw_polycd", "poly CD", f"parameters_fet_{process}.spice") for process in ("tt", "ss", "ff")}
 
     source = "models_resistors.spice"
     models = _text(source)
-    start = models.find(".subckt  sky130_fd_pr__res_high_po ")
-    end = models.find(".ends sky130_fd_pr__res_high_po", start)
-    if start < 0 or end < 0:
-        raise MinshuntError(f"the kit's {source} has no res_high_po subcircuit")
-    card = models[start:end]
+    card, start = _subckt(models, HIGH_PO, source)
     width_offset, polycd_scale = _find(rf"rbody_dw\s*=\s*\{{{NUMBER}\+sw_polycd\*{NUMBER}\}}", card, "body width offset", source)
     head_sheet, = _find(rf"rhead_ps\s*=\s*{NUMBER}", card, "head sheet resistance", source)
     narrow, narrow_width = _find(rf"weff\s*=\s*\{{w\+rbody_dw-{NUMBER}\*max\({NUMBER}-w,0\)\+2\*sw_polycd\}}", card, "effective width", source)
@@ -229,12 +217,7 @@ class PnpMismatch:
 def pnp_mismatch(model):
     """The mismatch of a pnp from its subcircuit's scale factors on the kit's global coefficients."""
     source = "models_bjt.spice"
-    models = _text(source)
-    start = models.find(f".subckt  {model} ")
-    end = models.find(f".ends {model}", start)
-    if start < 0 or end < 0:
-        raise MinshuntError(f"the kit's {source} has no {model} subcircuit")
-    card = models[start:end]
+    card, _ = _subckt(_text(source), model, source)
     found = {}
     for part in ("bf", "is"):
         match = re.search(rf"mm_{part}\s*=\s*\{{(?:{NUMBER}\*)?(sw_mm_\w+_{part})\*", card)

@@ -82,7 +82,7 @@ def values(sizing, conditions, spec):
         "start": dict(common, after=f"{after:g}", threshold=get("start", "threshold"), window=f"{SETTLED:g}"),
         "restart": dict(common, supply=get("restart", "source"), rs=get("restart", "rs"), cload=get("restart", "cload"),
                         pause=pause, edge=10e-9, bit=bit, run=pause + bit + after, threshold=get("start", "threshold"),
-                        window=SETTLED, timed=True),
+                        window=SETTLED),
         "step": dict(common, low=get("step", "low"), high=get("step", "high"), edge=get("step", "edge"), up=up, down=down,
                      back=back, ramp=ramp, fall=fall, bottom=get("release", "bottom"), run=ramp + fall + 10e-6,
                      window=get("step", "window"), window_time=SETTLED),

@@ -6,14 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from minshunt.blocks.bandgap import core
+from minshunt.blocks.bandgap import circuit, core
 from minshunt.blocks.bandgap.smallsignal import Model
-from minshunt.blocks.limiter.sizing import Choices, Device
+from minshunt.blocks.limiter.sizing import Choices, Device, grow_cheapest
 from minshunt.errors import MinshuntError
 from minshunt.kit import cards
 from minshunt.kit import devices as kit
 from minshunt.report import greatest, least
-from minshunt.spec import number, read_toml
 
 NFET = kit.NFET_5V
 PFET = kit.PFET_5V
@@ -25,16 +24,11 @@ MOST_FINGERS = 400
 PARTS = ("R1", "R2A", "R2B", "Q1", "Q2", "pair", "mirror")
 
 
-class Conditions:
-    def __init__(self, path):
-        self.path = Path(path)
-        self.tables = read_toml(path, "conditions file")
+class Conditions(Choices):
+    """The bench conditions that the limits give only in words."""
 
-    def get(self, section, key, positive=True):
-        table = self.tables.get(section)
-        if not isinstance(table, dict):
-            raise MinshuntError(f"{self.path}: section [{section}] is missing")
-        return number(table, key, f"{self.path} [{section}]", positive)
+    def __init__(self, path):
+        super().__init__(path, "conditions file")
 
 
 def _over(what, value, limit, unit, where, scale=1.0):
@@ -179,32 +173,20 @@ class Sizer:
         target = self.choices.get("mismatch", "target")
 
         # Add the fingers that lower the variance of VREF most for the gate area they add
-        while True:
-            sigma = self.sigma(self.devices)
-            if 3 * sigma <= target:
-                break
-            best = None
-            for group, device in self.devices.items():
-                if group == "stage":
-                    continue
-                grown = self._whole_step(device.more()) if group == "mirror" else device.more()
-                if grown.fingers > MOST_FINGERS:
-                    continue
-                trial = dict(self.devices, **{group: grown})
-                gain = (sigma**2 - self.sigma(trial) ** 2) / (grown.area - device.area)
-                if best is None or gain > best[0]:
-                    best = (gain, trial)
-            if best is None:
-                raise MinshuntError(f"3 sigma of VREF stays at {3 * sigma * 1e3:.3g} mV with the pair and mirror at "
-                                    f"{MOST_FINGERS} fingers, over the target of {target * 1e3:.3g} mV")
-            self.devices = best[1]
+        def grow(group, device):
+            grown = self._whole_step(device.more()) if group == "mirror" else device.more()
+            return None if grown.fingers > MOST_FINGERS else grown
+
+        devices, sigma = grow_cheapest(self.devices, self.sigma, target, grow, lambda group, device, grown: grown.area - device.area)
+        if devices is None:
+            raise MinshuntError(f"3 sigma of VREF stays at {3 * sigma * 1e3:.3g} mV with the pair and mirror at "
+                                f"{MOST_FINGERS} fingers, over the target of {target * 1e3:.3g} mV")
+        self.devices = devices
         self.devices["stage"] = self.stage(self.devices["mirror"])
         self.size_tail()
 
     def read_fixed(self):
         """Start-up and READY transistors as the choices give them: width, length and fingers, each finger a table width."""
-        from minshunt.blocks.bandgap import circuit
-
         found = {}
         for section in ("startup", "ready"):
             table = self.choices.tables.get(section)
@@ -555,8 +537,6 @@ class Sizer:
                 "mos": {name: mos(device) for name, device in named.items()}, "cap": caps}
 
     def record(self):
-        from minshunt.blocks.bandgap import circuit
-
         # the sizes must load as the netlist reads them before any prediction is made
         circuit.check_sizes(self.sizes(), f"the sizes from {self.choices.path}")
         tempco, places = self.predictions()

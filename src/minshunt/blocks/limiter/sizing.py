@@ -42,12 +42,36 @@ class Device:
         return Device(self.model, self.length, self.finger_width, self.fingers + count)
 
 
-class Choices:
-    """The designer's choices, checked as they are read."""
+def grow_cheapest(devices, sigma_of, target, grow, cost):
+    """Grow the group that lowers the variance most for its cost, one step at a time, until 3 sigma meets target.
 
-    def __init__(self, path):
+    grow(group, device) gives the grown device, or None where the group may not grow, and
+    cost(group, device, grown) what the step adds. Returns the devices and their sigma, or None
+    and the last sigma when no group can grow."""
+    while True:
+        sigma = sigma_of(devices)
+        if 3 * sigma <= target:
+            return devices, sigma
+        best = None
+        for group, device in devices.items():
+            grown = grow(group, device)
+            if grown is None:
+                continue
+            trial = dict(devices, **{group: grown})
+            gain = (sigma**2 - sigma_of(trial) ** 2) / cost(group, device, grown)
+            if best is None or gain > best[0]:
+                best = (gain, trial)
+        if best is None:
+            return None, sigma
+        devices = best[1]
+
+
+class Choices:
+    """The designer's choices, or another file of tables of numbers, checked as they are read."""
+
+    def __init__(self, path, kind="choices file"):
         self.path = path
-        self.tables = read_toml(path, "choices file")
+        self.tables = read_toml(path, kind)
 
     def get(self, section, key, positive=True):
         table = self.tables.get(section)
@@ -248,22 +272,13 @@ class Sizer:
         target = self.choices.get("mismatch", "target")
 
         # Add a finger to the group that lowers the clamp's variance most for its added gate area
-        while True:
-            sigma = self.clamp_sigma(self.devices)
-            if 3 * sigma <= target:
-                break
-            best = None
-            for group, device in self.devices.items():
-                if device.fingers >= MOST_FINGERS:
-                    continue
-                trial = dict(self.devices, **{group: device.more()})
-                gain = (sigma**2 - self.clamp_sigma(trial) ** 2) / (device.finger_width * device.length * len(GROUPS[group]))
-                if best is None or gain > best[0]:
-                    best = (gain, group, trial)
-            if best is None:
-                raise MinshuntError(f"3 sigma of the clamp stays at {3 * sigma * 1e3:.3g} mV with every amplifier device at "
-                                    f"{MOST_FINGERS} fingers, over the target of {target * 1e3:.3g} mV")
-            self.devices = best[2]
+        devices, sigma = grow_cheapest(self.devices, self.clamp_sigma, target,
+                                       lambda group, device: None if device.fingers >= MOST_FINGERS else device.more(),
+                                       lambda group, device, grown: device.finger_width * device.length * len(GROUPS[group]))
+        if devices is None:
+            raise MinshuntError(f"3 sigma of the clamp stays at {3 * sigma * 1e3:.3g} mV with every amplifier device at "
+                                f"{MOST_FINGERS} fingers, over the target of {target * 1e3:.3g} mV")
+        self.devices = devices
         self.sigma = self.clamp_sigma(self.devices)
 
     def amplifier_points(self, devices, corner, temperature, tail, vg=None):

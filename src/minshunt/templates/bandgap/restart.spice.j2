@@ -21,7 +21,6 @@ tran 10n {{ (run) | g }} 0 {{ (ceiling) | g }}
 let margin = v(ready) - v(half)
 meas tran ready_hold min margin from={{ (pause) | g }} to={{ (run) | g }}
 meas tran vrec_least min v(vrec) from={{ (pause) | g }} to={{ (run) | g }}
-{% if timed %}
 meas tran tpass when v(vrec)={{ (threshold) | g }} rise=1 from={{ (pause) | g }}
 meas tran trise when v(ready)=v(half) rise=1 from={{ (pause) | g }}
 meas tran vref_ready find v(vref) at=trise
@@ -29,7 +28,4 @@ meas tran vref_settled avg v(vref) from={{ (run - window) | g }} to={{ (run) | g
 let tready = trise - tpass
 let ready_error = abs(vref_ready - vref_settled)/vref_settled
 print tready ready_error vref_settled ready_hold vrec_least
-{% else %}
-print ready_hold vrec_least
-{% endif %}
 .endc
