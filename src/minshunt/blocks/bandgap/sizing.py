@@ -8,7 +8,7 @@ import numpy as np
 
 from minshunt.blocks.bandgap import circuit, core
 from minshunt.blocks.bandgap.smallsignal import Model
-from minshunt.blocks.limiter.sizing import Choices, Device, grow_cheapest
+from minshunt.blocks.limiter.sizing import Choices, Device, grow_cheapest, rounded
 from minshunt.errors import MinshuntError
 from minshunt.kit import cards
 from minshunt.kit import devices as kit
@@ -570,16 +570,6 @@ class Sizer:
                 "mismatch": mismatch, "area": area}
 
 
-def _rounded(value):
-    if isinstance(value, float):
-        return float(f"{value:.6g}")
-    if isinstance(value, dict):
-        return {key: _rounded(item) for key, item in value.items()}
-    if isinstance(value, list):
-        return [_rounded(item) for item in value]
-    return value
-
-
 def size_bandgap(limits, conditions, choices, tables, folder="build/size/bandgap"):
     """The sized bandgap and its predictions, ready for sizing.json."""
     from minshunt.spec import Spec
@@ -588,4 +578,4 @@ def size_bandgap(limits, conditions, choices, tables, folder="build/size/bandgap
     record = sizer.record()
     record = {"generator": "written by minshunt size bandgap; do not edit",
               "inputs": {"limits": str(limits), "conditions": str(conditions), "choices": str(choices)}, **record}
-    return _rounded(record)
+    return rounded(record)

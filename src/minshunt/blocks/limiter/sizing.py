@@ -579,13 +579,14 @@ class Sizer:
                 "mismatch": mismatch, "area": self.area_estimate()}
 
 
-def _rounded(value):
+def rounded(value):
+    """A record with every float to six significant figures, as sizing.json holds it."""
     if isinstance(value, float):
         return float(f"{value:.6g}")
     if isinstance(value, dict):
-        return {key: _rounded(item) for key, item in value.items()}
+        return {key: rounded(item) for key, item in value.items()}
     if isinstance(value, list):
-        return [_rounded(item) for item in value]
+        return [rounded(item) for item in value]
     return value
 
 
@@ -597,4 +598,4 @@ def size_limiter(limits, conditions, choices, tables):
     record = sizer.record()
     record = {"generator": "written by minshunt size limiter; do not edit",
               "inputs": {"limits": str(limits), "conditions": str(conditions), "choices": str(choices)}, **record}
-    return _rounded(record)
+    return rounded(record)
