@@ -8,7 +8,8 @@ import pytest
 from minshunt.errors import MinshuntError
 from minshunt.blocks import limiter
 from minshunt.blocks.limiter import check_sizes, load_sizes
-from minshunt.netlist import render_netlist, write_netlist
+from minshunt.netlist import compare_cards, render_netlist, write_netlist
+from minshunt.schematic import UNNAMED
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/limiter/sizing.json"
@@ -134,3 +135,39 @@ def test_netlist_has_no_multiplier_or_ideal_element():
     body = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
     assert all(line.startswith("X") for line in body)
     assert not re.search(r"\bm\s*=", text, re.I)
+
+
+WRITTEN = {"XM1": (("D1", "VREF", "NT", "VSS"), "nfet", {"W": "4"}), "XM2": (("D2", "VB", "NT", "VSS"), "nfet", {"W": "4"}),
+           "XM3": (("D1", "D1", "VREC", "VREC"), "pfet", {"W": "2"})}
+
+
+def _drawn(**nets):
+    return {name: (nets.get(name, card[0]), card[1], card[2]) for name, card in WRITTEN.items()}
+
+
+def test_unnamed_nets_that_stand_for_one_net_each_match():
+    drawn = _drawn(XM1=("net1", "VREF", "net2", "VSS"), XM2=("D2", "VB", "net2", "VSS"), XM3=("net1", "net1", "VREC", "VREC"))
+    print(compare_cards(drawn, WRITTEN, unnamed=UNNAMED))
+    assert compare_cards(drawn, WRITTEN, unnamed=UNNAMED) == []
+
+
+@pytest.mark.parametrize("nets, message", [
+    # one unnamed net on the drain of M1 and the tail, in both orders of meeting them
+    ({"XM1": ("net1", "VREF", "net1", "VSS")}, "XM1: the unnamed net net1 stands for both D1 and NT"),
+    ({"XM1": ("net1", "VREF", "net2", "VSS"), "XM2": ("D2", "VB", "net1", "VSS")}, "XM2: the unnamed net net1 stands for both D1 and NT"),
+    # two unnamed nets for one written net
+    ({"XM1": ("net1", "VREF", "NT", "VSS"), "XM3": ("net2", "net2", "VREC", "VREC")}, "XM3: D1 is drawn as both net1 and net2"),
+    # a net drawn by its name in one place and unnamed in another
+    ({"XM1": ("net1", "VREF", "NT", "VSS")}, "D1 is drawn both by its name and as the unnamed net net1"),
+    # a named net that differs is no match, unnamed or not
+    ({"XM2": ("D2", "VREF", "net3", "VSS")}, "XM2: drawn"),
+])
+def test_unnamed_nets_that_join_or_split_nets_fail(nets, message):
+    differences = compare_cards(_drawn(**nets), WRITTEN, unnamed=UNNAMED)
+    print(differences)
+    assert any(line.startswith(message) for line in differences)
+
+
+def test_without_unnamed_every_net_is_compared_by_name():
+    drawn = _drawn(XM1=("net1", "VREF", "NT", "VSS"), XM3=("net1", "net1", "VREC", "VREC"))
+    assert len(compare_cards(drawn, WRITTEN)) == 2

@@ -1,5 +1,6 @@
 """Netlist writer"""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,7 +66,7 @@ def write_netlist(block, sizes_path, out_path):
 def read_cards(text):
     """{name: (nets, model, params)} of the X cards of a netlist, with continuation lines joined.
 
-    The multiplier parameters m and mult are left out, as they are 1 wherever the project draws."""
+    The multiplier parameters m and mult are left out, as they are 1 wherever the project draws, and so is nf=1."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -80,6 +81,9 @@ def read_cards(text):
         words = [field for field in fields[1:] if "=" not in field]
         params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
         multipliers = {key: params.pop(key) for key in ("m", "mult") if key in params}
+        # one finger is the kit's default, which the kit's symbols write and the netlist writer leaves out
+        if params.get("nf") == "1":
+            del params["nf"]
         if any(value != "1" for value in multipliers.values()):
             raise ValueError(f"'{line}' has a multiplier other than 1")
         if fields[0] in cards:
@@ -88,14 +92,36 @@ def read_cards(text):
     return cards
 
 
-def compare_cards(drawn, written):
-    """The differences between two netlists' devices, nets and sizes, each in a line."""
+def compare_cards(drawn, written, unnamed=None):
+    """The differences between two netlists' devices, nets and sizes, each in a line.
+
+    A drawn net whose name matches unnamed (xschem's net1, net2, ...) stands for one written net,
+    the same one on every pin that it reaches."""
     differences = []
+    mapped, claimed, named = {}, {}, set()
     for name in sorted(set(drawn) | set(written)):
         if name not in drawn:
             differences.append(f"{name} is missing from the drawn netlist")
-        elif name not in written:
+            continue
+        if name not in written:
             differences.append(f"{name} is only in the drawn netlist")
-        elif drawn[name] != written[name]:
+            continue
+        nets, model, params = drawn[name]
+        if unnamed is not None and len(nets) == len(written[name][0]):
+            renamed = []
+            for net, other in zip(nets, written[name][0]):
+                if re.fullmatch(unnamed, net) is None:
+                    named.add(net)
+                    renamed.append(net)
+                    continue
+                if mapped.setdefault(net, other) != other or claimed.setdefault(other, net) != net:
+                    differences.append(f"{name}: the unnamed net {net} stands for both {mapped[net]} and {other}"
+                                       if mapped[net] != other else f"{name}: {other} is drawn as both {claimed[other]} and {net}")
+                renamed.append(other)
+            nets = tuple(renamed)
+        if (nets, model, params) != written[name]:
             differences.append(f"{name}: drawn {drawn[name]}, written {written[name]}")
+    for other, net in sorted(claimed.items()):
+        if other in named:
+            differences.append(f"{other} is drawn both by its name and as the unnamed net {net}")
     return differences

@@ -17,3 +17,8 @@ _ENVIRONMENT.filters["g"] = lambda value: f"{value:.6g}"
 
 def render(template, **values):
     return _ENVIRONMENT.get_template(template).render(**values)
+
+
+def render_text(text, **values):
+    """A template given as text, with the same filters."""
+    return _ENVIRONMENT.from_string(text).render(**values)

@@ -5,6 +5,9 @@ K {}
 V {}
 S {}
 E {}
+{% for box in boxes %}
+{{ box }}
+{% endfor %}
 {% for text in texts %}
 {{ text }}
 {% endfor %}
