@@ -1,5 +1,6 @@
 """Limiter schematic, symbol and bench schematics through xschem"""
 
+import importlib
 import os
 import shutil
 import subprocess
@@ -14,7 +15,8 @@ from minshunt.blocks.limiter.circuit import GROUPS, PORTS, devices, load_sizes
 from minshunt.blocks.limiter.sizing import Conditions
 from minshunt.errors import MinshuntError
 from minshunt.netlist import compare_cards, read_cards, render_netlist
-from minshunt.schematic import Page, Xschem, tidy_netlist
+from minshunt.checks.wiring import check_page, library
+from minshunt.schematic import UNNAMED, Page, Xschem, tidy_netlist
 from minshunt.spec import Spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,8 +38,14 @@ def test_drawn_netlist_matches_the_written_one(built):
     drawn = read_cards((build / "netlist/limiter.spice").read_text())
     written = read_cards(render_netlist("limiter", PORTS, devices(load_sizes(SIZING)), GROUPS, "sizing.json"))
     print(f"{len(drawn)} devices drawn, {len(written)} written")
-    assert compare_cards(drawn, written) == []
+    assert compare_cards(drawn, written, unnamed=UNNAMED) == []
     assert (build / "netlist/limiter.spice").read_text().splitlines()[2] == ".subckt limiter VREC VREF VSS"
+
+
+def test_the_page_is_wired_within_its_groups():
+    found = check_page(ROOT / "designs/limiter/limiter.sch", library([ROOT / "designs/limiter"]), drawing.PROBED)
+    print(f"{found.devices} devices in {found.groups} groups, {found.wires} wires, {found.labels} labels, {found.ports} ports")
+    assert found.faults == []
 
 
 def test_compare_finds_a_changed_size_and_a_missing_device():
@@ -150,10 +158,15 @@ def test_a_netlist_without_its_path_line_fails():
         tidy_netlist(".subckt limiter VREC VREF VSS\n.ends\n", "designs/limiter/limiter.sch", "note")
 
 
-def test_the_schematic_is_drawn_as_png():
-    picture = ROOT / "build/draw/limiter/limiter.png"
-    assert picture.is_file(), "make draw writes build/draw/limiter/limiter.png"
-    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+@pytest.mark.parametrize("block", ["limiter", "bandgap"])
+def test_the_schematic_is_drawn_as_png(block):
+    picture = ROOT / f"build/draw/{block}/{block}.png"
+    assert picture.is_file(), f"make draw writes build/draw/{block}/{block}.png"
+    data = picture.read_bytes()
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    print(f"{picture}: {width} x {height} pixels")
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (width, height) == importlib.import_module(f"minshunt.blocks.{block}.drawing").PICTURE
 
 
 def test_every_committed_view_says_what_wrote_it():

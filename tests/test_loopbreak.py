@@ -29,7 +29,7 @@ GARBLED = {
     "shunt_outside": (lambda text: text.replace("XMS VREC G VSS VSS", "XMT2 VREC G VSS VSS") + "XMS VREC G VSS VSS model\n", "0 XMS instances"),
     "gate_not_g": (lambda text: text.replace("XMS VREC G VSS", "XMS VREC VB VSS"), "gate of XMS is VB"),
     "short_shunt": (lambda text: text.replace(SHUNT, "XMS VREC G VSS"), "too few nodes"),
-    "gs_taken": (lambda text: text.replace("XM8 G X VSS", "XM8 GS X VSS"), "already has a net GS"),
+    "gs_taken": (lambda text: text.replace("\nXM8 G ", "\nXM8 GS "), "already has a net GS"),
     "g_port": (lambda text: text.replace(".subckt limiter VREC VREF VSS", ".subckt limiter VREC VREF VSS G"), "already hold G or GS"),
 }
 

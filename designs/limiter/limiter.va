@@ -5,24 +5,24 @@
 //
 // corner  temp  clamp 3.0 V  clamp 5.5 V  gate 3.0 V  gate 5.5 V  drawn at 2 V
 // tt       -25  2.400646     2.402794     0.97900     1.23700     8.8933e-07
-// tt        27  2.401071     2.403618     0.93838     1.23298     9.2127e-07
+// tt        27  2.401071     2.403619     0.93838     1.23298     9.2127e-07
 // tt       125  2.401963     2.405297     0.86144     1.22882     9.8867e-07
 // ss       -25  2.401074     2.403366     1.03597     1.30208     7.6517e-07
 // ss        27  2.401529     2.404243     0.99583     1.29935     7.9362e-07
 // ss       125  2.402488     2.406000     0.91970     1.29748     8.4989e-07
-// ff       -25  2.400226     2.402223     0.92170     1.17146     1.0559e-06
+// ff       -25  2.400226     2.402225     0.92170     1.17145     1.0559e-06
 // ff        27  2.400609     2.402987     0.88061     1.16617     1.0924e-06
 // ff       125  2.401432     2.404579     0.80281     1.15974     1.1777e-06
 //
 // Values that the model takes, fitted to the runs above:
 // corner  temp  vos            gain           vt             k              gd             gb             vb0            gm
-// tt       -25  -0.0037522692  240.22924      0.77664139     0.014608498    1.66845e-07    5.027424e-07   0.89477852     2.89188e-06
-// tt        27  -0.0035209201  231.33255      0.70742247     0.011205734    1.66845e-07    5.015122e-07   0.82838304     2.49809e-06
-// tt       125  -0.0029273637  220.38182      0.57369768     0.0072077323   1.66845e-07    5.027236e-07   0.69713815     2.03925e-06
+// tt       -25  -0.0037523008  240.22737      0.77664296     0.014608724    1.66845e-07    5.027424e-07   0.89477852     2.89188e-06
+// tt        27  -0.0035225127  231.24176      0.70742241     0.011205728    1.66845e-07    5.015112e-07   0.8283817      2.49809e-06
+// tt       125  -0.0029273637  220.38182      0.57369768     0.0072077323   1.66845e-07    5.02725e-07    0.69714078     2.03925e-06
 // ss       -25  -0.0039242932  232.21204      0.82730764     0.013733365    1.451045e-07   4.366785e-07   0.91233619     2.46725e-06
 // ss        27  -0.0036877711  223.66868      0.75795713     0.010558307    1.451045e-07   4.359593e-07   0.84528235     2.13728e-06
-// ss       125  -0.0030310483  215.13292      0.62392554     0.0068175183   1.451045e-07   4.358561e-07   0.71589935     1.75319e-06
-// ff       -25  -0.0035718925  250.12979      0.72577568     0.01558873     1.962475e-07   5.913457e-07   0.87807758     3.46257e-06
+// ss       125  -0.0030310596  215.13235      0.62392632     0.0068175544   1.451045e-07   4.358561e-07   0.71589935     1.75319e-06
+// ff       -25  -0.0035755977  249.87854      0.72577635     0.015588837    1.962475e-07   5.913457e-07   0.87807758     3.46257e-06
 // ff        27  -0.0033622194  240.164        0.65669214     0.011926046    1.962475e-07   5.894087e-07   0.81252007     2.98122e-06
 // ff       125  -0.0028230768  226.84099      0.52315766     0.0076348001   1.962475e-07   5.940219e-07   0.67809419     2.4222e-06
 //
@@ -68,30 +68,30 @@ module limiter(VREC, VREF, VSS);
         t = $temperature - `P_CELSIUS0;
         case (corner)
             0: begin
-                vos = through(t, -0.0037522692, -0.0035209201, -0.0029273637);
-                gain = through(t, 240.22924, 231.33255, 220.38182);
-                vt = through(t, 0.77664139, 0.70742247, 0.57369768);
-                k = through(t, 0.014608498, 0.011205734, 0.0072077323);
+                vos = through(t, -0.0037523008, -0.0035225127, -0.0029273637);
+                gain = through(t, 240.22737, 231.24176, 220.38182);
+                vt = through(t, 0.77664296, 0.70742241, 0.57369768);
+                k = through(t, 0.014608724, 0.011205728, 0.0072077323);
                 gd = through(t, 1.66845e-07, 1.66845e-07, 1.66845e-07);
-                gb = through(t, 5.027424e-07, 5.015122e-07, 5.027236e-07);
-                vb0 = through(t, 0.89477852, 0.82838304, 0.69713815);
+                gb = through(t, 5.027424e-07, 5.015112e-07, 5.02725e-07);
+                vb0 = through(t, 0.89477852, 0.8283817, 0.69714078);
                 gm = through(t, 2.89188e-06, 2.49809e-06, 2.03925e-06);
             end
             1: begin
-                vos = through(t, -0.0039242932, -0.0036877711, -0.0030310483);
-                gain = through(t, 232.21204, 223.66868, 215.13292);
-                vt = through(t, 0.82730764, 0.75795713, 0.62392554);
-                k = through(t, 0.013733365, 0.010558307, 0.0068175183);
+                vos = through(t, -0.0039242932, -0.0036877711, -0.0030310596);
+                gain = through(t, 232.21204, 223.66868, 215.13235);
+                vt = through(t, 0.82730764, 0.75795713, 0.62392632);
+                k = through(t, 0.013733365, 0.010558307, 0.0068175544);
                 gd = through(t, 1.451045e-07, 1.451045e-07, 1.451045e-07);
                 gb = through(t, 4.366785e-07, 4.359593e-07, 4.358561e-07);
                 vb0 = through(t, 0.91233619, 0.84528235, 0.71589935);
                 gm = through(t, 2.46725e-06, 2.13728e-06, 1.75319e-06);
             end
             2: begin
-                vos = through(t, -0.0035718925, -0.0033622194, -0.0028230768);
-                gain = through(t, 250.12979, 240.164, 226.84099);
-                vt = through(t, 0.72577568, 0.65669214, 0.52315766);
-                k = through(t, 0.01558873, 0.011926046, 0.0076348001);
+                vos = through(t, -0.0035755977, -0.0033622194, -0.0028230768);
+                gain = through(t, 249.87854, 240.164, 226.84099);
+                vt = through(t, 0.72577635, 0.65669214, 0.52315766);
+                k = through(t, 0.015588837, 0.011926046, 0.0076348001);
                 gd = through(t, 1.962475e-07, 1.962475e-07, 1.962475e-07);
                 gb = through(t, 5.913457e-07, 5.894087e-07, 5.940219e-07);
                 vb0 = through(t, 0.87807758, 0.81252007, 0.67809419);

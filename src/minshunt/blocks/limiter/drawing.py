@@ -5,8 +5,8 @@ from pathlib import Path
 
 from minshunt.blocks.limiter.circuit import GROUPS, PORTS, devices, load_sizes
 from minshunt.errors import MinshuntError
-from minshunt.kit import devices as kit
-from minshunt.schematic import PINS, Page, Xschem, tidy_netlist
+from minshunt.checks import wiring
+from minshunt.schematic import PINS, Page, Xschem, block_symbol, block_views, netlist_block, place_device, resistor_chain, symbol_of
 from minshunt.spice import nanoseconds
 from minshunt.templates import render
 
@@ -19,57 +19,193 @@ INCLUDE = ".include ../../designs/limiter/limiter.spice"
 SYMBOL_PINS = {"VREC": ((0, -80), "inout", (0, -60)), "VREF": ((-100, 0), "in", (-80, 0)), "VSS": ((0, 80), "inout", (0, 60))}
 PINS[SYMBOL] = {pin: position for pin, (position, _, _) in SYMBOL_PINS.items()}
 
-# Where each group is drawn, and how many devices go down a column
-GROUP_ORIGIN = {
-    "divider": (0, 0),
-    "bias": (800, 0),
-    "error amplifier": (1300, 0),
-    "shunt": (2200, 0),
-    "loop capacitors": (2500, 0),
-}
-ROW = 100
-COLUMN = 130
-PER_COLUMN = 10
+# Rows of the page: the supply rails, the first resistor level and pfet row, and the amplifier's nfet rows
+VREC_RAIL = 100
+TOP = 200
+PAIR_ROW = TOP + 280
+TAIL_ROW = TOP + 460
+MIRROR_ROW = TOP + 640
 
-# Amplifier placement, pfets on top and nfets below, reading from the input pair to the output
-AMPLIFIER = {"M5": (0, 0), "M3": (200, 0), "M4": (400, 0), "M6": (600, 0),
-             "M1": (200, 250), "M2": (400, 250), "MT": (300, 450), "M7": (0, 250), "M8": (600, 250)}
+# Resistor level pitch and column pitch, as resistor_chain draws them, and the space between group boxes
+LEVEL = 80
+COLUMN_PITCH = 100
+GAP = 60
 
-# Pins of each kind of device, in the order of the device's nets
-PIN_ORDER = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "resistor": ("M", "P", "B"), "mim": ("c0", "c1")}
+# Spacing inside the amplifier and the capacitor banks
+MIRROR = 160
+PAIR = 300
+CAP_PITCH = 220
 
+# Size of the PNG in pixels, about 1.25 pixels a unit of the page, so that the device texts can be read
+PICTURE = (6000, 1500)
 
-def _symbol(device):
-    kind = kit.kind(device.model)
-    short = device.model.removeprefix(kit.PREFIX)
-    if kind in ("nfet", "pfet", "mim"):
-        return kind, f"sky130_fd_pr/{short}.sym"
-    return kind, f"sky130_fd_pr/{short}.sym"
-
-
-def _attributes(device):
-    kind = kit.kind(device.model)
-    short = device.model.removeprefix(kit.PREFIX)
-    params = {key: (f"{value:g}" if isinstance(value, float) else str(value)) for key, value in device.params.items()}
-    if kind in ("nfet", "pfet"):
-        return {"name": device.name, "L": params["L"], "W": params["W"], "nf": params.get("nf", "1"), "mult": "1",
-                "model": short, "spiceprefix": "X"}
-    if kind == "resistor":
-        return {"name": device.name, "L": params["L"], "model": short, "spiceprefix": "X", "mult": "1"}
-    return {"name": device.name, "W": params["W"], "L": params["L"], "MF": "1", "model": short, "spiceprefix": "X"}
-
-
-def _place(page, device, x, y):
-    kind, symbol = _symbol(device)
-    pins = PIN_ORDER[kind]
-    # Turn resistors over so that the first net, the upper end of a chain, is drawn on top
-    rotation = 2 if kind == "resistor" else 0
-    page.place(symbol, x, y, dict(zip(pins, device.nets)), rotation=rotation, **_attributes(device))
+# Inner nets that the bench decks read by name
+PROBED = ("VB", "G")
 
 
 def _group(name, found):
     prefixes = dict(GROUPS)[name]
     return [device for device in found if device.name in prefixes or device.name.rstrip("0123456789") in prefixes]
+
+
+def _prefixed(members, prefix):
+    return [device for device in members if device.name.rstrip("0123456789") == prefix]
+
+
+def _chain(page, members, x, y, per_column, pair_pitch=340):
+    symbol = symbol_of(members[0])[0]
+    return resistor_chain(page, symbol, [symbol_of(device)[2] for device in members], x, y, per_column, pair_pitch=pair_pitch)
+
+
+def _rail(page, y, left, right, net):
+    page.wire((left, y), (right, y))
+    page.label(left, y, net)
+
+
+def _chain_top(page, chain, x, vss):
+    """Lead the top of a chain out to a VREC label, and take its body rail round the left down to VSS."""
+    start_x, start_y = chain.start
+    page.wire(chain.start, (start_x, start_y - 20), (start_x - 60, start_y - 20))
+    page.label(start_x - 60, start_y - 20, "VREC")
+    page.wire((x + COLUMN_PITCH // 2, chain.body[1]), (x - 160, chain.body[1]), (x - 160, vss))
+    _rail(page, vss, x - 200, x - 160, "VSS")
+
+
+def _divider(page, members, x, vss):
+    upper, lower = _prefixed(members, "RA"), _prefixed(members, "RB")
+    rows = _divider_rows(members)
+    top = _chain(page, upper, x, TOP, rows)
+    bottom = _chain(page, lower, x + 4 * COLUMN_PITCH, TOP, rows)
+    _chain_top(page, top, x, vss)
+
+    # join the legs at VB
+    page.wire(top.end, (top.end[0], TOP - 50), (bottom.start[0], TOP - 50), bottom.start)
+    middle = (top.end[0] + bottom.start[0]) // 2
+    page.wire((middle, TOP - 50), (middle, TOP - 110))
+    page.label(middle, TOP - 110, "VB", right=True)
+
+    # tie the lower leg's end and body to the end dummies, and these to VSS
+    dummy_x = bottom.end[0] + 280
+    dummies = _chain(page, _prefixed(members, "RD"), dummy_x, vss - 200, 2)
+    corner = (bottom.end[0], bottom.body[1])
+    page.wire(bottom.body, corner, bottom.end)
+    page.wire(corner, (dummy_x, corner[1]), dummies.start)
+    page.wire(dummies.body, (dummy_x, dummies.body[1]))
+    page.wire(dummies.taps[0], (dummies.body[0], dummies.taps[0][1]))
+    page.wire(dummies.end, (dummy_x, vss))
+    page.wire((dummies.body[0], vss - 200 + LEVEL), (dummies.body[0], vss))
+    page.wire((x - 160, vss), (dummies.body[0], vss))
+    return x - 260, dummies.body[0] + 50
+
+
+def _divider_rows(members):
+    """Levels in each column of a divider leg: a leg runs down one column and back up the next."""
+    return (max(len(_prefixed(members, "RA")), len(_prefixed(members, "RB"))) + 1) // 2
+
+
+def _bias(page, members, x, vss):
+    resistors = _prefixed(members, "RC")
+    chain = _chain(page, resistors, x, TOP, -(-len(resistors) // 3), pair_pitch=400)
+    _chain_top(page, chain, x, vss)
+
+    # hang the diode below the chain, its gate tied to its drain
+    end_x, end_y = chain.end
+    _, pins = place_device(page, _prefixed(members, "MB")[0], end_x - 20, end_y + 110)
+    page.wire(chain.end, pins["D"])
+    page.wire(pins["G"], (end_x - 60, end_y + 110), (end_x - 60, end_y + 50), (end_x, end_y + 50))
+    page.wire(pins["B"], (end_x, vss))
+    page.wire((x - 160, vss), (end_x, vss))
+
+    # lead NBIAS out to the amplifier
+    page.wire((end_x, end_y + 20), (end_x + 160, end_y + 20))
+    page.label(end_x + 160, end_y + 20, "NBIAS", right=True)
+    return x - 260, end_x + 240
+
+
+def _amplifier(page, members, x, vss):
+    """Pfet loads and mirrors on top, the pair and its tail below them, the nfet mirror along the bottom.
+    Returns the box's sides and the point on the G wire that leads to the shunt."""
+    by_name = {device.name: device for device in members}
+    load_x = x + MIRROR
+    other_x = load_x + PAIR
+    out_x = other_x + MIRROR
+    pins = {}
+    for name, px, py, flip in (("M5", x, TOP, 1), ("M3", load_x, TOP, 0), ("M4", other_x, TOP, 1), ("M6", out_x, TOP, 0),
+                               ("M1", load_x, PAIR_ROW, 0), ("M2", other_x, PAIR_ROW, 1), ("MT", other_x, TAIL_ROW, 1),
+                               ("M7", x, MIRROR_ROW, 1), ("M8", out_x, MIRROR_ROW, 0)):
+        pins[name] = place_device(page, by_name[name], px, py, flip=flip)[1]
+
+    # tie the pfet bodies and sources to VREC
+    for name in ("M5", "M3", "M4", "M6"):
+        page.wire(pins[name]["B"], (pins[name]["B"][0], VREC_RAIL))
+    _rail(page, VREC_RAIL, x - 140, pins["M6"]["S"][0], "VREC")
+
+    # join each diode load to the pair and to its mirror
+    page.wire(pins["M3"]["D"], pins["M1"]["D"])
+    page.wire(pins["M4"]["D"], pins["M2"]["D"])
+    page.wire(pins["M5"]["G"], pins["M3"]["G"])
+    page.wire(pins["M4"]["G"], pins["M6"]["G"])
+    for gate_x, drain in ((x + 80, pins["M3"]["D"]), (other_x + 80, pins["M4"]["D"])):
+        page.wire((gate_x, TOP), (gate_x, TOP + 60), (drain[0], TOP + 60))
+
+    # label the inputs and the tail's bias, and join the sources to the tail
+    page.wire(pins["M1"]["G"], (load_x - 60, PAIR_ROW))
+    page.label(load_x - 60, PAIR_ROW, "VREF")
+    page.wire(pins["M2"]["G"], (other_x + 60, PAIR_ROW))
+    page.label(other_x + 60, PAIR_ROW, "VB", right=True)
+    page.wire(pins["MT"]["G"], (other_x + 60, TAIL_ROW))
+    page.label(other_x + 60, TAIL_ROW, "NBIAS", right=True)
+    page.wire(pins["M2"]["S"], pins["MT"]["D"])
+    page.wire(pins["M1"]["S"], (pins["M1"]["S"][0], PAIR_ROW + 70), (pins["M2"]["S"][0], PAIR_ROW + 70))
+
+    # Run the pair's bodies and the tail's source down the middle to VSS. The wire crosses the tail
+    # and X wires without joining them, as no wire ends on another there.
+    middle = (load_x + other_x) // 2
+    page.wire(pins["M1"]["B"], pins["M2"]["B"])
+    page.wire((middle, PAIR_ROW), (middle, vss))
+    page.wire(pins["MT"]["B"], (pins["MT"]["B"][0], TAIL_ROW + 70), (middle, TAIL_ROW + 70))
+
+    # take X down to the nfet mirror and G down the right side
+    page.wire(pins["M5"]["D"], pins["M7"]["D"])
+    page.wire(pins["M7"]["G"], pins["M8"]["G"])
+    page.wire((pins["M7"]["D"][0], MIRROR_ROW - 60), (x + 50, MIRROR_ROW - 60), (x + 50, MIRROR_ROW))
+    page.wire(pins["M6"]["D"], pins["M8"]["D"])
+    for name in ("M7", "M8"):
+        page.wire(pins[name]["B"], (pins[name]["B"][0], vss))
+    _rail(page, vss, x - 140, pins["M8"]["S"][0], "VSS")
+    return (x - 200, out_x + 160), (pins["M6"]["D"][0], PAIR_ROW)
+
+
+def _shunt(page, members, x, vss):
+    _, pins = place_device(page, members[0], x, PAIR_ROW)
+    drain_x = pins["D"][0]
+    page.wire(pins["D"], (drain_x, VREC_RAIL))
+    page.wire(pins["B"], (drain_x, vss))
+    _rail(page, VREC_RAIL, x - 40, drain_x, "VREC")
+    _rail(page, vss, x - 40, drain_x, "VSS")
+    return (x - 140, x + 160), pins["G"]
+
+
+def _capacitors(page, members, x, vss):
+    """Cff above the G wire and Cg below it, the units of each bank side by side, the banks half a pitch apart."""
+    tops, bottoms = [], []
+    for index, device in enumerate(_prefixed(members, "CFF")):
+        unit_x = x + index * CAP_PITCH
+        _, pins = place_device(page, device, unit_x, PAIR_ROW - 120, rotation=2)
+        page.wire(pins["c1"], (unit_x, VREC_RAIL))
+        page.wire(pins["c0"], (unit_x, PAIR_ROW))
+        tops.append(unit_x)
+    for index, device in enumerate(_prefixed(members, "CG")):
+        unit_x = x + CAP_PITCH // 2 + index * CAP_PITCH
+        _, pins = place_device(page, device, unit_x, PAIR_ROW + 120)
+        page.wire(pins["c0"], (unit_x, PAIR_ROW))
+        page.wire(pins["c1"], (unit_x, vss))
+        bottoms.append(unit_x)
+    right = max(tops + bottoms)
+    _rail(page, VREC_RAIL, x - 80, max(tops), "VREC")
+    _rail(page, PAIR_ROW, x - 80, right, "G")
+    _rail(page, vss, x - 80, max(bottoms), "VSS")
+    return x - 160, right + 120
 
 
 def limiter_page(sizes, source):
@@ -79,18 +215,26 @@ def limiter_page(sizes, source):
 
     # ports, top to bottom in the order of the subcircuit
     for index, port in enumerate(PORTS):
-        page.port("ipin" if port == "VREF" else "iopin", -300, index * 60, port)
+        y = VREC_RAIL + index * 60
+        page.port("ipin" if port == "VREF" else "iopin", 0, y, port, right=port != "VREF")
+        page.wire((0, y), (60, y))
+        page.label(60, y, port, right=True)
 
-    for name, (x0, y0) in GROUP_ORIGIN.items():
-        members = _group(name, found)
-        if name == "error amplifier":
-            for device in members:
-                dx, dy = AMPLIFIER[device.name]
-                _place(page, device, x0 + dx, y0 + 80 + dy)
-        else:
-            for index, device in enumerate(members):
-                _place(page, device, x0 + (index // PER_COLUMN) * COLUMN, y0 + 80 + (index % PER_COLUMN) * ROW)
-        page.text(x0, y0 - 40, _caption(name, members, sizes), size=0.3)
+    # draw the groups left to right, with the VSS rails below the divider's legs
+    members = {name: _group(name, found) for name, _ in GROUPS}
+    vss = max(TOP + (_divider_rows(members["divider"]) - 1) * LEVEL + 100, MIRROR_ROW + 180)
+    boxes = {"divider": _divider(page, members["divider"], 460, vss)}
+    boxes["bias"] = _bias(page, members["bias"], boxes["divider"][1] + GAP + 260, vss)
+    boxes["error amplifier"], output = _amplifier(page, members["error amplifier"], boxes["bias"][1] + GAP + 200, vss)
+    boxes["shunt"], gate = _shunt(page, members["shunt"], boxes["error amplifier"][1] + GAP + 140, vss)
+    boxes["loop capacitors"] = _capacitors(page, members["loop capacitors"], boxes["shunt"][1] + GAP + 160, vss)
+    for name, (left, right) in boxes.items():
+        page.group(name, left, TOP - 160, right, vss + 40, _caption(name, members[name], sizes))
+
+    # run G from the amplifier straight into the shunt's gate, and name it beside the gate
+    page.wire(output, gate)
+    page.wire((gate[0] - 70, gate[1]), (gate[0] - 70, gate[1] - 60))
+    page.label(gate[0] - 70, gate[1] - 60, "G", right=True)
     return page
 
 
@@ -166,11 +310,7 @@ def bench_page(name, conditions, source):
 
 
 def symbol_text(source):
-    pins = [{"name": name, "direction": direction, "x": x, "y": y, "inner_x": inner_x, "inner_y": inner_y,
-             "text_x": inner_x + 5, "text_y": inner_y - 15 if y >= 0 else inner_y + 5}
-            for name, ((x, y), direction, (inner_x, inner_y)) in SYMBOL_PINS.items()]
-    return render("xschem/block.sym.j2", note=f"Written by minshunt draw limiter from {source}. Do not edit: 'make update' rewrites it.",
-                  include=INCLUDE, half_width=80, half_height=60, pins=pins)
+    return block_symbol(f"Written by minshunt draw limiter from {source}. Do not edit: 'make update' rewrites it.", INCLUDE, SYMBOL_PINS, 80, 60)
 
 
 def draw(sizing, conditions, out):
@@ -189,20 +329,11 @@ def draw(sizing, conditions, out):
     return [out / file for file in written]
 
 
-# Where the build writes each view, and where its committed copy lives
 def views(build="build"):
-    build = Path(build)
-    drawn = build / "draw" / "limiter"
-    found = {
-        drawn / "limiter.sch": Path("designs/limiter/limiter.sch"),
-        drawn / SYMBOL: Path("designs/limiter/limiter.sym"),
-        build / "netlist" / "limiter.spice": Path("designs/limiter/limiter.spice"),
-    }
-    for name in BENCHES:
-        found[drawn / f"{name}.sch"] = Path(f"benches/limiter/{name}.sch")
-        found[build / "benches" / "limiter" / f"{name}.spice"] = Path(f"benches/limiter/{name}.spice")
+    """Where the build writes each view, and where its committed copy lives."""
+    found = block_views("limiter", BENCHES, build)
     for name in CURVES:
-        found[drawn / "datasheet" / f"{name}.spice"] = Path(f"benches/limiter/datasheet/{name}.spice")
+        found[Path(build) / "draw" / "limiter" / "datasheet" / f"{name}.spice"] = Path(f"benches/limiter/datasheet/{name}.spice")
     return found
 
 
@@ -228,13 +359,14 @@ def check_figures(name, deck, spec):
 
 
 def build_views(sizing, conditions, build="build", png=True, limits="signoff/limiter.limits.toml"):
-    """Draw the schematics, netlist them with xschem and, with png, draw the schematic as a picture."""
+    """Draw the schematics, check the page's wiring, netlist them with xschem and, with png, draw the page as a picture."""
     from minshunt.spec import Spec
 
     spec = Spec(limits)
     build = Path(build)
     drawn = build / "draw" / "limiter"
     draw(sizing, conditions, drawn)
+    wiring.require_wired(drawn / "limiter.sch", wiring.library([drawn]), PROBED)
     for name, text in netlist(drawn, build / "xschem" / "limiter").items():
         if name != "limiter.spice":
             check_figures(name.removesuffix(".spice"), text, spec)
@@ -242,21 +374,11 @@ def build_views(sizing, conditions, build="build", png=True, limits="signoff/lim
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
     if png:
-        picture = Xschem(build / "xschem" / "limiter", library=(drawn,)).png(drawn / "limiter.sch", "limiter")
+        picture = Xschem(build / "xschem" / "limiter", library=(drawn,)).png(drawn / "limiter.sch", "limiter", *PICTURE)
         (drawn / "limiter.png").write_bytes(picture.read_bytes())
     return views(build)
 
 
 def netlist(drawn, build):
     """The limiter's netlist and the bench decks, netlisted by xschem from the drawn folder."""
-    drawn = Path(drawn)
-    xschem = Xschem(Path(build), library=(drawn,))
-    written = {}
-    cell = xschem.netlist(drawn / "limiter.sch", "limiter", cell=True)
-    written["limiter.spice"] = tidy_netlist(cell, "designs/limiter/limiter.sch",
-                                            "Written by xschem from designs/limiter/limiter.sch, which minshunt draw limiter wrote. Do not edit.")
-    for name in BENCHES:
-        deck = xschem.netlist(drawn / f"{name}.sch", name)
-        written[f"{name}.spice"] = tidy_netlist(deck, f"benches/limiter/{name}.sch",
-                                                f"Written by xschem from benches/limiter/{name}.sch, which minshunt draw limiter wrote. Do not edit.")
-    return written
+    return netlist_block("limiter", BENCHES, drawn, build)
