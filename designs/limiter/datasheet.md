@@ -1,10 +1,10 @@
 # Limiter datasheet
 
-Written by `minshunt report limiter` on the tree of commit bdac6c3, from `build/signoff/limiter/report.json` and `spec/values.csv` of
+Written by `minshunt report limiter` on the tree of commit b241ec2 with uncommitted changes, from `build/signoff/limiter/report.json` and `spec/values.csv` of
 `signoff run signoff/limiter.toml` (signoff 1.6c) and from `signoff sim` runs of the decks in `benches/limiter/datasheet/`
 on the extracted netlist of the same build. Do not edit.
 
-Sign-off: verdict PASS, inputs a647645ea8d8cb5a.
+Sign-off: verdict PASS, inputs dc60817341fb3072.
 
 The limiter clamps the rectifier output `VREC` of a passive 13.56 MHz tag or a 6.78 MHz power receiver at 2.4 V. A 1:1 `res_xhigh_po` divider compares `VREC` with the 1.2 V reference in a 5 V error amplifier, which turns on an `nfet_g5v0d10v5` shunt from `VREC` to `VSS`. Two MIM capacitors couple fast changes of `VREC` to the shunt gate, so the loop is a proportional-integral controller that stays stable from 1 kOhm to 10 kOhm of source resistance.
 
@@ -45,15 +45,15 @@ The mismatch rows give the mean plus and minus 3 sigma of their samples.
 | row | limit | worst | where | margin | range | status |
 |---|---|---|---|---|---|---|
 | clamp_3v0: clamp voltage with the open-circuit source at 3.0 V | 2.34 to 2.46 V | 2.4025 V | ss rs=1k temp=125 | 57.5 mV | 2.399 to 2.4025 V | met |
-| clamp_5v5: clamp voltage with the open-circuit source at 5.5 V | 2.34 to 2.46 V | 2.4065 V | ss rs=1k temp=125 | 53.5 mV | 2.4 to 2.4065 V | met |
+| clamp_5v5: clamp voltage with the open-circuit source at 5.5 V | 2.34 to 2.46 V | 2.4064 V | ss rs=1k temp=125 | 53.6 mV | 2.4 to 2.4064 V | met |
 | clamp_3v0_mc: mean plus and minus 3 sigma over 40 mismatch samples, source at 3.0 V | 2.34 to 2.46 V | 2.4178 V | ss rs=1k temp=125, 3sigma of 40 samples | 42.2 mV | 2.3859 to 2.4178 V | met |
 | clamp_5v5_mc: mean plus and minus 3 sigma over 40 mismatch samples, source at 5.5 V | 2.34 to 2.46 V | 2.4214 V | ss rs=1k temp=125, 3sigma of 40 samples | 38.6 mV | 2.388 to 2.4214 V | met |
-| rise: highest minus lowest clamp voltage while the open-circuit source sweeps from 3.0 V to 5.5 V | at most 30 mV | 3.9808 mV | ss rs=1k temp=125 | 26 mV | 0.95443 to 3.9808 mV | met |
-| rise_paper: the 7.2 mV rise of the reference paper, compared and printed | at most 7.2 mV | 3.9808 mV | ss rs=1k temp=125 | 3.22 mV | 0.95443 to 3.9808 mV | met (stretch) |
+| rise: highest minus lowest clamp voltage while the open-circuit source sweeps from 3.0 V to 5.5 V | at most 30 mV | 3.9704 mV | ss rs=1k temp=125 | 26 mV | 0.95443 to 3.9704 mV | met |
+| rise_paper: the 7.2 mV rise of the reference paper, compared and printed | at most 7.2 mV | 3.9704 mV | ss rs=1k temp=125 | 3.23 mV | 0.95443 to 3.9704 mV | met (stretch) |
 | quiescent: current drawn from the rectifier node held at 2.0 V | at most 3 uA | 1.1808 uA | ff temp=125 | 1.82 uA | 0.76373 to 1.1808 uA | met |
 | step_overshoot: peak above the settled clamp when the open-circuit source steps from 0 V to 5.5 V | at most 400 mV | 34.244 mV | ff rs=10k temp=-25 | 366 mV | 0 to 34.244 mV | met |
 | step_settled: mean of VREC over the last 20 us of the step run | 2.34 to 2.46 V | 2.4061 V | ss rs=1k temp=125 | 53.9 mV | 2.399 to 2.4061 V | met |
-| ask_overshoot: peak above the settled clamp when the carrier returns after a 100% ASK pause of one bit at 424 kbit/s | at most 400 mV | 108.43 mV | ff rs=10k temp=-25 | 292 mV | 63.701 to 108.43 mV | met |
+| ask_overshoot: peak above the settled clamp when the carrier returns after a 100% ASK pause of one bit at 424 kbit/s | at most 400 mV | 108.43 mV | ff rs=10k temp=-25 | 292 mV | 63.7 to 108.43 mV | met |
 | ask_settled: mean of VREC over the last 20 us of the re-arm run | 2.34 to 2.46 V | 2.4061 V | ss rs=1k temp=125 | 53.9 mV | 2.3998 to 2.4061 V | met |
 | phase_margin: phase margin of the clamp loop with the source at 3.0 V and at 5.5 V | at least 45 deg | 76.985 deg | ff rs=10k temp=-25 | 32 deg | 76.985 to 114.42 deg | met |
 | area: bounding box of the limiter layout | at most 30000 um2 | 29191 um2 | the bounding box of limiter | 809 um2 | 29191 to 29191 um2 | met |
@@ -97,19 +97,19 @@ The clamp deck sweeps the source over its range exactly as the `dc` bench does, 
 
 ![Clamp voltage at tt](plots/clamp_tt.png)
 
-Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_clamp --corner tt,ss,ff --samples 0 -j 2 --out build/report/limiter/curves/0_clamp --at temp=-25,27,125 --at rs=1k,10k`
+Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_clamp --corner tt,ss,ff --samples 0 -j 6 --out build/report/limiter/curves/0_clamp --at temp=-25,27,125 --at rs=1k,10k`
 
 ### Clamp voltage at ss
 
 ![Clamp voltage at ss](plots/clamp_ss.png)
 
-Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_clamp --corner tt,ss,ff --samples 0 -j 2 --out build/report/limiter/curves/0_clamp --at temp=-25,27,125 --at rs=1k,10k`
+Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_clamp --corner tt,ss,ff --samples 0 -j 6 --out build/report/limiter/curves/0_clamp --at temp=-25,27,125 --at rs=1k,10k`
 
 ### Clamp voltage at ff
 
 ![Clamp voltage at ff](plots/clamp_ff.png)
 
-Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_clamp --corner tt,ss,ff --samples 0 -j 2 --out build/report/limiter/curves/0_clamp --at temp=-25,27,125 --at rs=1k,10k`
+Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_clamp --corner tt,ss,ff --samples 0 -j 6 --out build/report/limiter/curves/0_clamp --at temp=-25,27,125 --at rs=1k,10k`
 
 ### Steps of the source
 
@@ -135,16 +135,16 @@ Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_loop --corn
 |---|---|---|---|---|---|---|---|
 | clamp_ff.png | ff rs=10k temp=-25 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.399 V | 2.399 V | 1 mV | yes |
 | clamp_ff.png | ff rs=10k temp=-25 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40002 V | 2.40002 V | 1 mV | yes |
-| clamp_ff.png | ff rs=10k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00101698 V | 0.00101698 V | 1% | yes |
+| clamp_ff.png | ff rs=10k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00101851 V | 0.00101851 V | 1% | yes |
 | clamp_ff.png | ff rs=10k temp=125 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39929 V | 2.39929 V | 1 mV | yes |
 | clamp_ff.png | ff rs=10k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40094 V | 2.40094 V | 1 mV | yes |
-| clamp_ff.png | ff rs=10k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00165182 V | 0.00165182 V | 1% | yes |
+| clamp_ff.png | ff rs=10k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00165246 V | 0.00165246 V | 1% | yes |
 | clamp_ff.png | ff rs=10k temp=27 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39909 V | 2.39909 V | 1 mV | yes |
 | clamp_ff.png | ff rs=10k temp=27 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40005 V | 2.40005 V | 1 mV | yes |
 | clamp_ff.png | ff rs=10k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.000954432 V | 0.000954432 V | 1% | yes |
 | clamp_ff.png | ff rs=1k temp=-25 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40017 V | 2.40017 V | 1 mV | yes |
 | clamp_ff.png | ff rs=1k temp=-25 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.4025 V | 2.4025 V | 1 mV | yes |
-| clamp_ff.png | ff rs=1k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00232683 V | 0.00232683 V | 1% | yes |
+| clamp_ff.png | ff rs=1k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00232845 V | 0.00232845 V | 1% | yes |
 | clamp_ff.png | ff rs=1k temp=125 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40138 V | 2.40138 V | 1 mV | yes |
 | clamp_ff.png | ff rs=1k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40487 V | 2.40487 V | 1 mV | yes |
 | clamp_ff.png | ff rs=1k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00349252 V | 0.00349252 V | 1% | yes |
@@ -153,41 +153,41 @@ Run: `signoff sim build/report/limiter/curves/limiter.toml datasheet_loop --corn
 | clamp_ff.png | ff rs=1k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.00271461 V | 0.00271461 V | 1% | yes |
 | clamp_ss.png | ss rs=10k temp=-25 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39976 V | 2.39976 V | 1 mV | yes |
 | clamp_ss.png | ss rs=10k temp=-25 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40095 V | 2.40095 V | 1 mV | yes |
-| clamp_ss.png | ss rs=10k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00118641 V | 0.00118641 V | 1% | yes |
+| clamp_ss.png | ss rs=10k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00118644 V | 0.00118644 V | 1% | yes |
 | clamp_ss.png | ss rs=10k temp=125 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40028 V | 2.40028 V | 1 mV | yes |
 | clamp_ss.png | ss rs=10k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40208 V | 2.40208 V | 1 mV | yes |
-| clamp_ss.png | ss rs=10k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00179911 V | 0.00179911 V | 1% | yes |
+| clamp_ss.png | ss rs=10k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.0017991 V | 0.0017991 V | 1% | yes |
 | clamp_ss.png | ss rs=10k temp=27 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39993 V | 2.39993 V | 1 mV | yes |
 | clamp_ss.png | ss rs=10k temp=27 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40096 V | 2.40096 V | 1 mV | yes |
 | clamp_ss.png | ss rs=10k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.00103198 V | 0.00103198 V | 1% | yes |
 | clamp_ss.png | ss rs=1k temp=-25 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40105 V | 2.40105 V | 1 mV | yes |
 | clamp_ss.png | ss rs=1k temp=-25 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40378 V | 2.40378 V | 1 mV | yes |
-| clamp_ss.png | ss rs=1k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00273377 V | 0.00273377 V | 1% | yes |
+| clamp_ss.png | ss rs=1k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00273246 V | 0.00273246 V | 1% | yes |
 | clamp_ss.png | ss rs=1k temp=125 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40247 V | 2.40247 V | 1 mV | yes |
-| clamp_ss.png | ss rs=1k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40645 V | 2.40645 V | 1 mV | yes |
-| clamp_ss.png | ss rs=1k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00398079 V | 0.00398079 V | 1% | yes |
+| clamp_ss.png | ss rs=1k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40644 V | 2.40644 V | 1 mV | yes |
+| clamp_ss.png | ss rs=1k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00397042 V | 0.00397042 V | 1% | yes |
 | clamp_ss.png | ss rs=1k temp=27 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40152 V | 2.40152 V | 1 mV | yes |
 | clamp_ss.png | ss rs=1k temp=27 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40467 V | 2.40467 V | 1 mV | yes |
-| clamp_ss.png | ss rs=1k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.00314967 V | 0.00314967 V | 1% | yes |
+| clamp_ss.png | ss rs=1k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.00314848 V | 0.00314848 V | 1% | yes |
 | clamp_tt.png | tt rs=10k temp=-25 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39938 V | 2.39938 V | 1 mV | yes |
 | clamp_tt.png | tt rs=10k temp=-25 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40048 V | 2.40048 V | 1 mV | yes |
-| clamp_tt.png | tt rs=10k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00110407 V | 0.00110407 V | 1% | yes |
+| clamp_tt.png | tt rs=10k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00110512 V | 0.00110512 V | 1% | yes |
 | clamp_tt.png | tt rs=10k temp=125 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39979 V | 2.39979 V | 1 mV | yes |
 | clamp_tt.png | tt rs=10k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40151 V | 2.40151 V | 1 mV | yes |
-| clamp_tt.png | tt rs=10k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00172581 V | 0.00172581 V | 1% | yes |
+| clamp_tt.png | tt rs=10k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00172535 V | 0.00172535 V | 1% | yes |
 | clamp_tt.png | tt rs=10k temp=27 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.39951 V | 2.39951 V | 1 mV | yes |
 | clamp_tt.png | tt rs=10k temp=27 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.4005 V | 2.4005 V | 1 mV | yes |
-| clamp_tt.png | tt rs=10k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.000994067 V | 0.000994067 V | 1% | yes |
+| clamp_tt.png | tt rs=10k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.000994062 V | 0.000994062 V | 1% | yes |
 | clamp_tt.png | tt rs=1k temp=-25 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40061 V | 2.40061 V | 1 mV | yes |
 | clamp_tt.png | tt rs=1k temp=-25 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40314 V | 2.40314 V | 1 mV | yes |
-| clamp_tt.png | tt rs=1k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00252891 V | 0.00252891 V | 1% | yes |
+| clamp_tt.png | tt rs=1k temp=-25 | rise from 3.0 V to 5.5 V | rise 1 | 0.00252962 V | 0.00252962 V | 1% | yes |
 | clamp_tt.png | tt rs=1k temp=125 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40193 V | 2.40193 V | 1 mV | yes |
 | clamp_tt.png | tt rs=1k temp=125 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40566 V | 2.40566 V | 1 mV | yes |
-| clamp_tt.png | tt rs=1k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.0037333 V | 0.0037333 V | 1% | yes |
+| clamp_tt.png | tt rs=1k temp=125 | rise from 3.0 V to 5.5 V | rise 1 | 0.00373412 V | 0.00373412 V | 1% | yes |
 | clamp_tt.png | tt rs=1k temp=27 | VREC with the source at 3.0 V | clamp_3v0 1 | 2.40103 V | 2.40103 V | 1 mV | yes |
 | clamp_tt.png | tt rs=1k temp=27 | VREC with the source at 5.5 V | clamp_5v5 1 | 2.40397 V | 2.40397 V | 1 mV | yes |
-| clamp_tt.png | tt rs=1k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.00293541 V | 0.00293541 V | 1% | yes |
-| step.png | ff rs=10k temp=-25 | overshoot, step to 5.5 V | step_overshoot 1 | 0.0233592 V | 0.023359 V | 1 mV | yes |
+| clamp_tt.png | tt rs=1k temp=27 | rise from 3.0 V to 5.5 V | rise 1 | 0.00293544 V | 0.00293544 V | 1% | yes |
+| step.png | ff rs=10k temp=-25 | overshoot, step to 5.5 V | step_overshoot 1 | 0.0233593 V | 0.023359 V | 1 mV | yes |
 | step.png | ff rs=10k temp=-25 | settled VREC, step to 5.5 V | step_settled 1 | 2.39976 V | 2.39976 V | 1 mV | yes |
 | step.png | ff rs=10k temp=-25 | overshoot, step to 3.0 V | step_overshoot 2 | 0.0342439 V | 0.034244 V | 1 mV | yes |
 | step.png | ff rs=10k temp=-25 | settled VREC, step to 3.0 V | step_settled 2 | 2.39901 V | 2.399 V | 1 mV | yes |

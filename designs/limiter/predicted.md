@@ -1,6 +1,6 @@
 # Limiter predictions against simulation
 
-Written by `minshunt report limiter` on the tree of commit bdac6c3, from `designs/limiter/sizing.json`.
+Written by `minshunt report limiter` on the tree of commit b241ec2 with uncommitted changes, from `designs/limiter/sizing.json`.
 Each simulation is a `signoff sim --schematic` run of the bench on the committed schematic netlist,
 and the area is the bounding box of the layout that `make layout` built. A case is within when the
 simulation lies within a factor of 1.5 of the prediction, or within 20 mV for the clamp.
@@ -29,8 +29,8 @@ simulation lies within a factor of 1.5 of the prediction, or within 20 mV for th
 | margin_5v5:worst | ff -25 C 10kohm | 90.29 deg | 92.5 deg | 1.024 | yes |
 | overshoot:typical | tt 27 C 1kohm | 0 V | 0 V | both zero | yes |
 | overshoot:worst | tt -25 C 1kohm | 0 V | 0 V | both zero | yes |
-| three_sigma_clamp_3v0:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01628 V | 1.087 | yes |
-| three_sigma_clamp_5v5:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01631 V | 1.088 | yes |
+| three_sigma_clamp_3v0:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01783 V | 1.190 | yes |
+| three_sigma_clamp_5v5:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01783 V | 1.190 | yes |
 | area:layout | layout bounding box | 2.204e+04 um2 | 2.919e+04 um2 | 1.324 | yes |
 
 ## Loop broken at the pin and at the shunt gate
@@ -45,7 +45,7 @@ split gives the loop gain at the gate, at tt and 27 C.
 
 ## Predictions against the sign-off figures
 
-The sign-off column is read from `build/signoff/limiter/report.json` of the run with the inputs a647645ea8d8cb5a,
+The sign-off column is read from `build/signoff/limiter/report.json` of the run with the inputs dc60817341fb3072,
 on the netlist extracted from the layout. signoff does not judge the crossover, so it has no figure there.
 
 | case | where | predicted | schematic | sign-off | sign-off / predicted |
@@ -55,7 +55,7 @@ on the netlist extracted from the layout. signoff does not judge the crossover, 
 | clamp_5v5:typical | tt 27 C 1kohm | 2.404 V | 2.404 V | 2.404 V | -0.5 mV |
 | clamp_5v5:worst | ss 125 C 1kohm | 2.407 V | 2.406 V | 2.406 V | -0.5 mV |
 | rise:typical | tt 27 C 1kohm | 0.002568 V | 0.002751 V | 0.002935 V | 1.143 |
-| rise:worst | ss 125 C 1kohm | 0.003568 V | 0.00375 V | 0.003981 V | 1.116 |
+| rise:worst | ss 125 C 1kohm | 0.003568 V | 0.00375 V | 0.00397 V | 1.113 |
 | iq:typical | tt 27 C | 9.235e-07 A | 9.213e-07 A | 9.212e-07 A | 0.997 |
 | iq:worst | ff 125 C | 1.174e-06 A | 1.178e-06 A | 1.181e-06 A | 1.006 |
 | crossover_3v0:typical | tt 27 C 1kohm | 4.682e+05 Hz | 5.014e+05 Hz | not a sign-off figure | |
@@ -72,6 +72,6 @@ on the netlist extracted from the layout. signoff does not judge the crossover, 
 | margin_5v5:worst | ff -25 C 10kohm | 90.29 deg | 92.5 deg | 92.99 deg | 1.030 |
 | overshoot:typical | tt 27 C 1kohm | 0 V | 0 V | 0 V | both zero |
 | overshoot:worst | tt -25 C 1kohm | 0 V | 0 V | 0.000576 V | one is zero or negative |
-| three_sigma_clamp_3v0:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01628 V | 0.0148 V | 0.988 |
-| three_sigma_clamp_5v5:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01631 V | 0.0148 V | 0.988 |
+| three_sigma_clamp_3v0:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01783 V | 0.0148 V | 0.988 |
+| three_sigma_clamp_5v5:typical | tt 27 C 1kohm, 40 samples | 0.01498 V | 0.01783 V | 0.0148 V | 0.988 |
 | area:layout | layout bounding box | 2.204e+04 um2 | 2.919e+04 um2 | 2.919e+04 um2 | 1.324 |
