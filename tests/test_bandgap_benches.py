@@ -38,6 +38,9 @@ def netlist_copy(folder, fault=None):
 def run_bench(folder, bench, corner, temperature, netlist, params=None, edit=None):
     """Figures of a committed bench deck, run at a corner and temperature on a netlist."""
     text = (ROOT / f"benches/bandgap/{bench}.spice").read_text()
+    # the deck's own include of the committed cell gives way to the netlist under test
+    text, count = re.subn(r"^\.include \.\./\.\./designs/bandgap/bandgap\.spice$", "", text, flags=re.M)
+    assert count == 1, f"{bench}: no include of the cell to replace"
     header = corner_header(SPEC.corner(corner), temperature) + f"\n.include {netlist}"
     text, count = re.subn(r"^\.lib .*sky130\.lib\.spice tt$", lambda _: header, text, flags=re.M)
     assert count == 1, f"{bench}: no model line to replace"
@@ -126,7 +129,8 @@ def test_a_point_in_the_zero_current_state_is_caught_and_solved_again(tmp_path):
     # Y tied to VREC holds the output mirror off through both sweeps, which is the zero-current
     # state; the tie is opened before the points are confirmed
     netlist = netlist_copy(tmp_path)
-    text = netlist.read_text().replace(".ends bandgap", "RZERO VREC Y 1\n.ends bandgap")
+    text, count = re.subn(r"^\.ends\b", "RZERO VREC Y 1\n.ends", netlist.read_text(), count=1, flags=re.M)
+    assert count == 1, "the netlist has no .ends line"
     netlist.write_text(text)
 
     def edit(deck):

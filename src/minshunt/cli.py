@@ -91,19 +91,14 @@ def _report(arguments):
 
 
 def _draw(arguments):
+    import importlib
     import shutil
 
-    from minshunt.blocks.limiter.sizing import Conditions
-
-    module = block(arguments.block)
+    block(arguments.block)
     design = f"designs/{arguments.block}"
-    if hasattr(module, "drawing"):
-        built = module.drawing.build_views(f"{design}/sizing.json", Conditions(f"{design}/conditions.toml"), arguments.build,
-                                           png=not arguments.no_png)
-    else:
-        # A block with no schematic yet: its netlist and bench decks come from its templates
-        built = module.benches.build_views(f"{design}/sizing.json", f"{design}/conditions.toml",
-                                           f"signoff/{arguments.block}.limits.toml", arguments.build)
+    drawing = importlib.import_module(f"minshunt.blocks.{arguments.block}.drawing")
+    conditions = importlib.import_module(f"minshunt.blocks.{arguments.block}.sizing").Conditions(f"{design}/conditions.toml")
+    built = drawing.build_views(f"{design}/sizing.json", conditions, arguments.build, png=not arguments.no_png)
     for path, committed in built.items():
         print(f"minshunt: wrote {path}")
         if arguments.update:

@@ -1,9 +1,9 @@
 """pnp bandgap reference"""
 
-from minshunt.blocks.bandgap import benches, report
+from minshunt.blocks.bandgap import benches, drawing, report
 from minshunt.blocks.bandgap.circuit import GROUPS, PORTS, check_sizes, devices, load_sizes
 from minshunt.blocks.bandgap.sizing import size_bandgap as sizing
 
 NAME = "bandgap"
 
-__all__ = ["GROUPS", "NAME", "PORTS", "benches", "check_sizes", "devices", "load_sizes", "report", "sizing"]
+__all__ = ["GROUPS", "NAME", "PORTS", "benches", "drawing", "check_sizes", "devices", "load_sizes", "report", "sizing"]

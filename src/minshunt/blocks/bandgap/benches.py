@@ -1,8 +1,5 @@
 """Bandgap netlist and bench decks"""
 
-import json
-from pathlib import Path
-
 import numpy as np
 
 from minshunt.blocks.bandgap.sizing import Conditions
@@ -93,31 +90,3 @@ def values(sizing, conditions, spec):
 
 def render_bench(name, value):
     return render(f"bandgap/{name}.spice.j2", **value)
-
-
-def write_benches(sizing_path, conditions_path, limits_path, out):
-    """Render every bench deck into out. Returns {bench: path}."""
-    sizing = json.loads(Path(sizing_path).read_text())
-    found = values(sizing, Conditions(conditions_path), Spec(limits_path))
-    source = f"{Path(sizing_path).as_posix()} and {Path(conditions_path).as_posix()}"
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    written = {}
-    for name in BENCHES:
-        path = out / f"{name}.spice"
-        path.write_text(render_bench(name, dict(found[name], source=source)))
-        written[name] = path
-    return written
-
-
-def build_views(sizing_path, conditions_path, limits_path, build):
-    """The netlist and the bench decks in the build folder. Returns {built path: committed path}."""
-    from minshunt import blocks
-    from minshunt.netlist import write_netlist
-
-    build = Path(build)
-    netlist = write_netlist(blocks.block("bandgap"), sizing_path, build / "netlist" / "bandgap.spice")
-    built = {netlist: Path("designs/bandgap/bandgap.spice")}
-    for name, path in write_benches(sizing_path, conditions_path, limits_path, build / "benches" / "bandgap").items():
-        built[path] = Path("benches/bandgap") / f"{name}.spice"
-    return built

@@ -5,8 +5,6 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd={{ (nominal) | g }}
-vrec vrec 0 dc {vdd} ac 1
-xdut vrec vref ready 0 bandgap
 {{ nodesets(guess) }}
 .control
 set num_threads=1

@@ -7,11 +7,6 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd={{ (supply) | g }} rs={{ (rs) | g }}
-vsrc src 0 pwl(0 0 1u {vdd} {{ (pause) | g }} {vdd} {{ (pause + edge) | g }} 0 {{ (pause + bit) | g }} 0 {{ (pause + bit + edge) | g }} {vdd})
-rsrc src vrec {rs}
-cstore vrec 0 {{ (cload) | g }}
-xdut vrec vref ready 0 bandgap
-ehalf half 0 vrec 0 0.5
 
 .control
 set num_threads=1

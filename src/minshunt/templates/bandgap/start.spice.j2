@@ -8,9 +8,6 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd={{ (nominal) | g }} ramp=1u
 .csparam run={ramp + {{ after }}}
-vrec vrec 0 pwl(0 0 {ramp} {vdd})
-xdut vrec vref ready 0 bandgap
-ehalf half 0 vrec 0 0.5
 
 .control
 set num_threads=1

@@ -8,9 +8,6 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd={{ (nominal) | g }}
 .option reltol=1e-5
-vrec vrec 0 pwl(0 {{ (low) | g }} {{ (up) | g }} {{ (low) | g }} {{ (up + edge) | g }} {{ (high) | g }} {{ (down) | g }} {{ (high) | g }} {{ (down + edge) | g }} {{ (low) | g }} {{ (back) | g }} {{ (low) | g }} {{ (back + edge) | g }} {vdd} {{ (ramp) | g }} {vdd} {{ (ramp + fall) | g }} {{ (bottom) | g }})
-xdut vrec vref ready 0 bandgap
-ehalf half 0 vrec 0 0.5
 {{ nodesets(guess) }}
 .control
 set num_threads=1

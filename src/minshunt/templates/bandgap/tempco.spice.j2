@@ -8,8 +8,6 @@
 * Newton needs more than the default iterations at many points. When it gives up, gmin stepping
 * can land on a point a few millivolts off, or in the zero-current state.
 .option reltol=1e-4 itl1=1000 itl2=1000
-vrec vrec 0 {vdd}
-xdut vrec vref ready 0 bandgap
 {{ nodesets(guess) }}
 .control
 set num_threads=1

@@ -227,32 +227,58 @@ wrote. A transistor's width is its total over its fingers.
 
 ## Schematic
 
-`minshunt draw limiter` fills Jinja2 templates from `sizing.json` and `conditions.toml` and
-writes the xschem 3.4 schematic `limiter.sch`, its symbol `limiter.sym`, and one schematic for
-each bench that places the symbol with its sources. The schematic reads from left to right:
-the divider, the bias chain, the error amplifier, the shunt and the loop capacitors, each
-under a caption, with the kit's symbols showing every size. Nets are named by labels on the
-pins. The bench decks are the code blocks of the bench schematics, and the symbol carries
-`.include ../../designs/limiter/limiter.spice` as its netlist, so a deck reads the committed
-cell netlist.
+`minshunt draw NAME` writes the xschem 3.4 schematic `designs/NAME/NAME.sch`, its symbol
+`NAME.sym`, and one schematic for each bench under `benches/NAME/` that places the symbol with
+its sources. The pages are drawn from `sizing.json` and `conditions.toml`, and the bench decks
+are the code blocks of the bench schematics, filled from Jinja2 templates. The symbol carries
+`.include ../../designs/NAME/NAME.spice` as its netlist, so a deck reads the committed cell
+netlist.
 
-xschem netlists the limiter with `-n -s -q -x`, the kit's `xschemrc`, `top_is_subckt` and
+Each page reads from left to right as a designer draws it. The devices of a group stand in a
+dashed box under a caption with their sizes, and wires join their pins:
+
+| block | groups, left to right |
+|---|---|
+| limiter | the divider with its two end dummies, the bias chain, the error amplifier, the shunt, and the loop capacitors `Cff` and `Cg` |
+| bandgap | the core (the pnp array, R2A, R2B and R1), the first stage with the tail chain, the second stage with the output mirror and `VREF`, the compensation capacitors; below them the start-up branch, its two switches, and `READY` in three groups (sense, delay and output) |
+
+A series resistor chain is drawn as stacked segments joined end to end, in columns that run
+down and up in turn with their bodies on one rail. Supplies run along the top and bottom of
+each group, pfets stand above nfets, and each pair and mirror stands side by side. Labels name
+only the nets that pass between groups or leave the cell, and the inner nets that a bench
+reads or sets by name (`VB` and `G` of the limiter; `X1`, `Y`, `S`, `SB`, `H`, `HB`, `D` and
+`DB` of the bandgap, which its node sets name). A net that no label names takes xschem's own
+name (`net1`, `net2`, ...) in the netlist.
+
+Before it netlists a page, the build reads it back (`minshunt.checks.wiring`) and stops on a
+device pin that lies on no wire or carries only a label, on a net drawn in one group as pieces
+joined only by labels, on a label that names a net inside one group, and on a wire that joins
+two named nets. The check takes the groups from the dashed boxes and the pins from the
+symbols' own files. It does not look for wires that cross or run over a symbol.
+
+`make draw` also draws each page as a PNG under a virtual display, zoomed to fit:
+`build/draw/limiter/limiter.png` (6000 by 1500 pixels) and `build/draw/bandgap/bandgap.png`
+(5600 by 2900 pixels). To open the views in xschem, start it with the kit's `xschemrc` and add
+`designs/NAME` to `XSCHEM_LIBRARY_PATH`.
+
+xschem netlists each block with `-n -s -q -x`, the kit's `xschemrc`, `top_is_subckt` and
 `lvs_netlist` set, each run in its own folder with its own `HOME`. The build writes the
 schematic's path relative to the project and drops the other path comments, which name
-folders of the machine. Its device cards must match the netlist that the tool writes from
-`sizing.json` device for device (`tests/test_drawing.py`), and LVS compares the layout with
-it. A bench that prints a figure that no locked row reads, or leaves one out, stops the
-build. To open the views in xschem, start it with the kit's `xschemrc` and add
-`designs/limiter` to `XSCHEM_LIBRARY_PATH`.
+folders of the machine. The netlist's device cards must match the netlist that the tool
+writes from `sizing.json` device for device, each unnamed net standing for one net of the
+written netlist (`tests/test_drawing.py`, `tests/test_bandgap_drawing.py`), and LVS compares
+the layout with it. A limiter bench that prints a figure that no locked row reads, or leaves
+one out, stops the build.
 
-`[[rebuilt]]` in `signoff/limiter.toml` compares each committed view with the one just built:
+`[[rebuilt]]` in `signoff/NAME.toml` compares each committed view with the one just built:
 
 | committed | built |
 |---|---|
-| `designs/limiter/limiter.sch`, `limiter.sym` | `build/draw/limiter/` |
-| `designs/limiter/limiter.spice` | `build/netlist/limiter.spice` |
+| `designs/NAME/NAME.sch`, `NAME.sym` | `build/draw/NAME/` |
+| `designs/NAME/NAME.spice` | `build/netlist/NAME.spice` |
 | `benches/limiter/NAME.sch` for `dc`, `iq`, `step`, `ask` and `stb` | `build/draw/limiter/NAME.sch` |
-| `benches/limiter/NAME.spice` | `build/benches/limiter/NAME.spice` |
+| `benches/bandgap/NAME.sch` for `tempco`, `dc`, `start`, `restart`, `step` and `ac` | `build/draw/bandgap/NAME.sch` |
+| `benches/NAME/BENCH.spice` | `build/benches/NAME/BENCH.spice` |
 | `benches/limiter/datasheet/NAME.spice` for `clamp`, `step`, `ask` and `loop` | `build/draw/limiter/datasheet/NAME.spice` |
 
 ## Benches
@@ -515,10 +541,9 @@ inner nets that are labelled in the top cell, so the layout names `VB` and `G`, 
 
 ## Bandgap
 
-The bandgap of release 2 is sized, netlisted and held on its schematic. Its xschem
-schematic, layout and hand-over views come in later issues, so `signoff/bandgap.toml` holds
-every row to the schematic netlist and `signoff/pending` lists each row with its schematic
-figure.
+The bandgap of release 2 is sized, drawn in xschem and held on its schematic. Its layout
+and hand-over views come in later issues, so `signoff/bandgap.toml` holds every row to the
+schematic netlist and `signoff/pending` lists each row with its schematic figure.
 
 | port | function |
 |---|---|
@@ -557,7 +582,8 @@ at the mirror's current. `MSS` charges `S` from the output mirror once current f
 output mirror, and two inverters drive `READY`. Every start-up and `READY` transistor is
 given in `choices.toml` as a width, length and finger count at a table width and length.
 
-The benches under `benches/bandgap/` are written by `minshunt draw bandgap` from templates:
+The bench schematics under `benches/bandgap/` are written by `minshunt draw bandgap`, each
+with its deck as a code block filled from a template, and xschem netlists them into the decks:
 `tempco` (one `dc temp` sweep from -25 °C to 125 °C a run, at the step that keeps the error
 of the highest and lowest `VREF` under 0.1 mV), `dc` (line, headroom swept down and then up,
 and the supply current at 2.0 V and 2.46 V), `start` (1 µs and 1 ms ramps from 0 V),
@@ -715,11 +741,13 @@ reader, the rings and the rows are shared. Add the name to `BLOCKS` in the regis
 | `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, and the Magic runner |
 | `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks, the prediction report, the datasheet, the resistor-coefficient and crossings runs and the time-step study) |
 | `src/minshunt/tables/` | the table grid, the deck runs and raw-file reader, the table files, the lookup and the plots |
-| `src/minshunt/checks/` | the guard-ring check |
+| `src/minshunt/checks/` | the guard-ring check and the wiring check of the schematic pages |
 | `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs), `signoff_report.py` (a sign-off run's report and values), `report.py` (the predictions against simulation that each block's report builds on) and `cli.py` |
-| `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`), and the limiter's bench decks and datasheet curve decks (`limiter/`) |
+| `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`), the limiter's bench decks and datasheet curve decks (`limiter/`), and the bandgap's bench decks (`bandgap/`) |
 | `designs/limiter/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist, LEF, Verilog-A model, `predicted.md`, `tempco.md`, `datasheet.md` and `plots/` |
 | `benches/limiter/` | the generated bench schematics and their decks, and the datasheet's curve decks (`datasheet/`) |
-| `signoff/` | `limiter.toml`, the locked `limiter.limits.toml` and `pending` |
+| `designs/bandgap/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist and `predicted.md` |
+| `benches/bandgap/` | the generated bench schematics and their decks |
+| `signoff/` | `limiter.toml` and `bandgap.toml`, the locked `limiter.limits.toml` and `bandgap.limits.toml`, and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere (a sign-off run's output), `faults/` for planted-bug patches and `conftest.py` for the listed misses |
 | `doc/` | `design_review.rst`, `limiter_crossings.rst` and `release_notes_1.rst` |
