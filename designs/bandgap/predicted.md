@@ -1,6 +1,6 @@
 # Bandgap predictions against simulation
 
-Written by `minshunt report bandgap` on the tree of commit 08b980f with uncommitted changes, from `designs/bandgap/sizing.json`,
+Written by `minshunt report bandgap` on the tree of commit 2435e7d, from `designs/bandgap/sizing.json`,
 whose sha256 digest begins `c3d30657ac732c06`. `minshunt report bandgap --check` compares that digest with the
 current file. Each simulation is a `signoff sim --schematic` run of a bench of `signoff/bandgap.toml` on the
 schematic netlist, except the crossover and margin. Those come from an ngspice run of the same netlist with
@@ -27,8 +27,8 @@ ratio shows how far the coefficients move the prediction from what ngspice gives
 | vref_least:ff | ff -25 C to 125 C | 1.236 V | 1.237 V | +1.2 mV | yes |
 | vref_greatest:ff | ff -25 C to 125 C | 1.241 V | 1.241 V | +0.5 mV | yes |
 | drift:ff | ff -25 C to 125 C | 0.004483 V | 0.003803 V | 0.848 | yes |
-| three_sigma:highest | tt -25 C to 125 C, 40 samples | 0.0146 V | 0.01385 V | 0.949 | yes |
-| three_sigma:lowest | tt -25 C to 125 C, 40 samples | 0.0146 V | 0.01459 V | 0.999 | yes |
+| three_sigma:highest | tt -25 C to 125 C, 40 samples | 0.0146 V | 0.01446 V | 0.990 | yes |
+| three_sigma:lowest | tt -25 C to 125 C, 40 samples | 0.0146 V | 0.01461 V | 1.001 | yes |
 | iq_2v0:typical | tt 27 C | 5.771e-07 A | 5.825e-07 A | 1.009 | yes |
 | iq_2v0:worst | ff 125 C | 8.994e-07 A | 9.128e-07 A | 1.015 | yes |
 | iq_2v46:typical | tt 27 C | 6.744e-07 A | 6.853e-07 A | 1.016 | yes |
@@ -45,10 +45,10 @@ ratio shows how far the coefficients move the prediction from what ngspice gives
 | psrr_13m56:worst | ff 125 C | 45.54 dB | 36.24 dB | 0.796 | yes |
 | psrr_least:typical | tt 27 C | 24.22 dB | 17.37 dB | 0.717 | yes |
 | psrr_least:worst | ff 125 C | 20.47 dB | 11.92 dB | 0.582 | no |
-| crossover:typical | tt 27 C | 5.666e+04 Hz | 5.543e+04 Hz | 0.978 | yes |
-| margin:typical | tt 27 C | 63.05 deg | 46.87 deg | 0.743 | yes |
+| crossover:typical | tt 27 C | 5.666e+04 Hz | 5.542e+04 Hz | 0.978 | yes |
+| margin:typical | tt 27 C | 63.05 deg | 46.88 deg | 0.743 | yes |
 | crossover:worst | ff 125 C | 8.51e+04 Hz | 6.494e+04 Hz | 0.763 | yes |
-| margin:worst | ff 125 C | 51.51 deg | 36.79 deg | 0.714 | yes |
+| margin:worst | ff 125 C | 51.51 deg | 36.78 deg | 0.714 | yes |
 
 ## Predictions with no simulation
 
