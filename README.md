@@ -627,23 +627,23 @@ interpreter's site-packages, so a new machine spends longer on that step.
 | `signoff run`: `faults` (a clean run of the `dc` rows, then the four planted faults) | 188 s |
 | whole `.ci/run` | 1055 s |
 
-The bandgap joined CI at commit d9be8c3. A `.ci/run` of that commit on a fresh clone, pinned
-to two cores with `taskset -c 0,1`, with an empty `HOME`, on the eight-core machine with little
-else running, gave these times:
+Both blocks' drawn schematics joined CI at commit 4475a2e. A `.ci/run` of that commit on a
+fresh clone, pinned to two cores with `taskset -c 0,1`, with an empty `HOME`, on the eight-core
+machine with little else running, gave these times:
 
 | part | time |
 |---|---|
-| Python packages | 7 s |
-| device tables (tt, ss and ff side by side), the speed index | 54 s |
-| netlist and layout | 5 s |
-| schematics, the bandgap's netlist and bench decks | 6 s |
-| LEF, model fits and OpenVAF | 15 s |
-| pytest (545 cases, 8 of them listed misses) | 518 s |
-| `signoff run` of the limiter: spec rows and faults | 799 s and 322 s, 1,123 s in all |
-| `signoff run` of the bandgap on its schematic (174 ngspice runs, 120 of them mismatch samples) | 159 s |
-| whole `.ci/run` | 1,908 s |
+| Python packages | 12 s |
+| device tables (tt, ss and ff side by side), the speed index | 52 s |
+| netlist and layout | 3 s |
+| schematics, their wiring checks, xschem netlists and PNGs | 8 s |
+| LEF, model fits and OpenVAF | 12 s |
+| pytest (578 cases, 8 of them listed misses) | 521 s |
+| `signoff run` of the limiter: spec rows and faults | 767 s and 268 s, 1,035 s in all |
+| `signoff run` of the bandgap on its schematic (174 ngspice runs, 120 of them mismatch samples) | 146 s |
+| whole `.ci/run` | 1,810 s |
 
-At the 26 s index that is about 920 s, and at the slowest index seen (57 s) about 2,010 s.
+At the 26 s index that is about 900 s, and at the slowest index seen (57 s) about 1,980 s.
 
 A `.ci/run` of commit e3e7f35, with the 50 ns ceiling, made the same way on the same machine
 gave 33 s for the tables, 590 s for the spec rows and 1081 s in all. Both runs shared the
