@@ -1,7 +1,6 @@
 """Bandgap schematic, symbol and bench schematics through xschem"""
 
 import os
-import shutil
 import subprocess
 import sys
 
@@ -67,24 +66,3 @@ def test_each_bench_places_the_bandgap_once(built, bench):
     print(f"{bench}: {lines}")
     assert lines == ["xdut vrec vref ready 0 bandgap"]
     assert deck.count(".include ../../designs/bandgap/bandgap.spice") == 1
-
-
-def test_views_built_at_another_path_are_the_committed_ones(tmp_path):
-    other = tmp_path / "elsewhere" / "minshunt"
-    for folder in ("src", "designs", "benches", "signoff"):
-        shutil.copytree(ROOT / folder, other / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    done = subprocess.run([sys.executable, "-m", "minshunt.cli", "draw", "bandgap", "--no-png"], cwd=other,
-                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(other / "src")))
-    print(done.stdout[-500:] + done.stderr)
-    assert done.returncode == 0
-    views = drawing.views(other / "build")
-    print(f"{len(views)} views compared with their committed copies")
-    differ = [str(committed) for built, committed in views.items() if built.read_bytes() != (ROOT / committed).read_bytes()]
-    assert differ == []
-
-
-def test_every_committed_view_says_what_wrote_it():
-    for committed in drawing.views().values():
-        lines = (ROOT / committed).read_text().splitlines()
-        print(f"{committed}: {lines[1][:80]}")
-        assert "Written by" in lines[1] and "minshunt draw bandgap" in lines[1], committed

@@ -1,4 +1,4 @@
-"""Limiter schematic, symbol and bench schematics through xschem"""
+"""Schematics, symbols and bench schematics through xschem"""
 
 import importlib
 import os
@@ -23,6 +23,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs/limiter/sizing.json"
 CONDITIONS = ROOT / "designs/limiter/conditions.toml"
 LIMITS = ROOT / "signoff/limiter.limits.toml"
+
+
+def _drawing(block):
+    return importlib.import_module(f"minshunt.blocks.{block}.drawing")
 
 
 @pytest.fixture(scope="module")
@@ -122,15 +126,16 @@ def test_figure_check_on_small_decks(printed, message):
         drawing.check_figures("stb", printed, Spec(LIMITS))
 
 
-def test_views_built_at_another_path_are_the_committed_ones(tmp_path):
+@pytest.mark.parametrize("block", ["limiter", "bandgap"])
+def test_views_built_at_another_path_are_the_committed_ones(tmp_path, block):
     other = tmp_path / "elsewhere" / "minshunt"
     for folder in ("src", "designs", "benches", "signoff"):
         shutil.copytree(ROOT / folder, other / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    done = subprocess.run([sys.executable, "-m", "minshunt.cli", "draw", "limiter", "--no-png"], cwd=other,
+    done = subprocess.run([sys.executable, "-m", "minshunt.cli", "draw", block, "--no-png"], cwd=other,
                           capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(other / "src")))
     print(done.stdout[-500:] + done.stderr)
     assert done.returncode == 0
-    views = drawing.views(other / "build")
+    views = _drawing(block).views(other / "build")
     print(f"{len(views)} views compared with their committed copies")
     differ = [str(committed) for built, committed in views.items() if built.read_bytes() != (ROOT / committed).read_bytes()]
     assert differ == []
@@ -166,11 +171,12 @@ def test_the_schematic_is_drawn_as_png(block):
     width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
     print(f"{picture}: {width} x {height} pixels")
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
-    assert (width, height) == importlib.import_module(f"minshunt.blocks.{block}.drawing").PICTURE
+    assert (width, height) == _drawing(block).PICTURE
 
 
-def test_every_committed_view_says_what_wrote_it():
-    for committed in drawing.views().values():
+@pytest.mark.parametrize("block", ["limiter", "bandgap"])
+def test_every_committed_view_says_what_wrote_it(block):
+    for committed in _drawing(block).views().values():
         lines = (ROOT / committed).read_text().splitlines()
         print(f"{committed}: {lines[1][:80]}")
-        assert "Written by" in lines[1] and "minshunt draw limiter" in lines[1], committed
+        assert "Written by" in lines[1] and f"minshunt draw {block}" in lines[1], committed

@@ -94,9 +94,9 @@ def _draw(arguments):
     import importlib
     import shutil
 
-    block(arguments.block)
+    drawing = block(arguments.block).drawing
     design = f"designs/{arguments.block}"
-    drawing = importlib.import_module(f"minshunt.blocks.{arguments.block}.drawing")
+    # the package's own name sizing is its sizing function, so the module is imported by its path
     conditions = importlib.import_module(f"minshunt.blocks.{arguments.block}.sizing").Conditions(f"{design}/conditions.toml")
     built = drawing.build_views(f"{design}/sizing.json", conditions, arguments.build, png=not arguments.no_png)
     for path, committed in built.items():

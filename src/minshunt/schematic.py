@@ -266,7 +266,8 @@ class Xschem:
     folder: Path
     library: tuple = ()
 
-    def run(self, source, options, name):
+    def run(self, source, options, name, display=False):
+        """Run xschem on source in the folder name; with display, under a virtual display rather than with -x."""
         if shutil.which("xschem") is None:
             raise MinshuntError("xschem is not on PATH; install xschem 3.4 to draw and netlist the schematics")
         folder = (Path(self.folder) / name).resolve()
@@ -276,7 +277,8 @@ class Xschem:
         (home / ".xschem").mkdir(parents=True)
         rc = kit_file(KIT_RC)
         paths = "".join(f" :{Path(path).resolve()}" for path in self.library)
-        command = ["xschem", "-q", "-x", "--rcfile", str(rc), "--tcl", f"append XSCHEM_LIBRARY_PATH{paths}", *options, str(Path(source).resolve())]
+        start = ["xvfb-run", "-a", "xschem", "-q"] if display else ["xschem", "-q", "-x"]
+        command = [*start, "--rcfile", str(rc), "--tcl", f"append XSCHEM_LIBRARY_PATH{paths}", *options, str(Path(source).resolve())]
         environment = dict(os.environ, HOME=str(home))
         try:
             done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
@@ -309,22 +311,10 @@ class Xschem:
         """A PNG of width by height pixels drawn by xschem under a virtual display, the page zoomed to fit."""
         if shutil.which("xvfb-run") is None:
             raise MinshuntError("xvfb-run is not on PATH; install xvfb to draw the schematic as PNG")
-        folder = (Path(self.folder) / f"png_{name}").resolve()
-        if folder.exists():
-            shutil.rmtree(folder)
-        (folder / "home" / ".xschem").mkdir(parents=True)
-        rc = kit_file(KIT_RC)
-        paths = "".join(f" :{Path(path).resolve()}" for path in self.library)
-        command = ["xvfb-run", "-a", "xschem", "-q", "--rcfile", str(rc), "--tcl", f"append XSCHEM_LIBRARY_PATH{paths}",
-                   "--command", f"xschem zoom_full; xschem print png {name}.png {width} {height}; exit", str(Path(source).resolve())]
-        try:
-            done = subprocess.run(command, cwd=folder, env=dict(os.environ, HOME=str(folder / "home")), capture_output=True, text=True,
-                                  timeout=300)
-        except subprocess.TimeoutExpired:
-            raise MinshuntError(f"xschem ran past 5 minutes drawing {source} as PNG") from None
-        (folder / "xschem.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+        command = f"xschem zoom_full; xschem print png {name}.png {width} {height}; exit"
+        folder = self.run(source, ["--command", command], f"png_{name}", display=True)
         path = folder / f"{name}.png"
-        if done.returncode != 0 or not path.is_file():
+        if not path.is_file():
             raise MinshuntError(f"xschem drew no PNG of {source} (see {folder / 'xschem.log'})")
         return path
 
@@ -356,14 +346,27 @@ def block_views(block, benches, build="build"):
     return found
 
 
-def netlist_block(block, benches, drawn, build):
-    """{file name: text} of a block's cell netlist and bench decks, netlisted by xschem from the drawn folder."""
-    drawn = Path(drawn)
-    xschem = Xschem(Path(build), library=(drawn,))
+def write_netlists(block, benches, drawn, build, check=None):
+    """Netlist a block's page and bench schematics with xschem from the drawn folder, into build/netlist and
+    build/benches/BLOCK. check(bench, deck), when given, judges each bench deck before it is written."""
+    drawn, build = Path(drawn), Path(build)
+    xschem = Xschem(build / "xschem" / block, library=(drawn,))
     note = "Written by xschem from {}, which minshunt draw " + block + " wrote. Do not edit."
     cell = xschem.netlist(drawn / f"{block}.sch", block, cell=True)
-    written = {f"{block}.spice": tidy_netlist(cell, f"designs/{block}/{block}.sch", note.format(f"designs/{block}/{block}.sch"))}
+    target = build / "netlist" / f"{block}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(tidy_netlist(cell, f"designs/{block}/{block}.sch", note.format(f"designs/{block}/{block}.sch")))
     for name in benches:
-        deck = xschem.netlist(drawn / f"{name}.sch", name)
-        written[f"{name}.spice"] = tidy_netlist(deck, f"benches/{block}/{name}.sch", note.format(f"benches/{block}/{name}.sch"))
-    return written
+        deck = tidy_netlist(xschem.netlist(drawn / f"{name}.sch", name), f"benches/{block}/{name}.sch",
+                            note.format(f"benches/{block}/{name}.sch"))
+        if check is not None:
+            check(name, deck)
+        target = build / "benches" / block / f"{name}.spice"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(deck)
+
+
+def write_picture(block, drawn, build, size):
+    """Draw a block's page as build/draw/BLOCK/BLOCK.png, size (width, height) in pixels."""
+    picture = Xschem(Path(build) / "xschem" / block, library=(Path(drawn),)).png(Path(drawn) / f"{block}.sch", block, *size)
+    (Path(drawn) / f"{block}.png").write_bytes(picture.read_bytes())

@@ -4,9 +4,8 @@ import json
 from pathlib import Path
 
 from minshunt.blocks.bandgap import benches, circuit, page
-from minshunt.blocks.bandgap.sizing import Conditions
 from minshunt.checks import wiring
-from minshunt.schematic import PINS, Page, Xschem, block_symbol, block_views, netlist_block
+from minshunt.schematic import PINS, Page, block_symbol, block_views, write_netlists, write_picture
 from minshunt.spec import Spec
 from minshunt.templates import render_text
 
@@ -88,22 +87,12 @@ def views(build="build"):
     return block_views("bandgap", BENCHES, build)
 
 
-def netlist(drawn, build):
-    """The bandgap's netlist and the bench decks, netlisted by xschem from the drawn folder."""
-    return netlist_block("bandgap", BENCHES, drawn, build)
-
-
-def build_views(sizing=SIZING, conditions=None, build="build", png=True, limits="signoff/bandgap.limits.toml"):
+def build_views(sizing, conditions, build="build", png=True, limits="signoff/bandgap.limits.toml"):
     """Draw the schematics, check the page's wiring, netlist them with xschem and, with png, draw the page as a picture."""
-    build = Path(build)
-    drawn = build / "draw" / "bandgap"
-    draw(sizing, conditions or Conditions(CONDITIONS), drawn, limits)
+    drawn = Path(build) / "draw" / "bandgap"
+    draw(sizing, conditions, drawn, limits)
     wiring.require_wired(drawn / "bandgap.sch", wiring.library([drawn]), probed())
-    for name, text in netlist(drawn, build / "xschem" / "bandgap").items():
-        target = build / "netlist" / name if name == "bandgap.spice" else build / "benches" / "bandgap" / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
+    write_netlists("bandgap", BENCHES, drawn, build)
     if png:
-        picture = Xschem(build / "xschem" / "bandgap", library=(drawn,)).png(drawn / "bandgap.sch", "bandgap", *PICTURE)
-        (drawn / "bandgap.png").write_bytes(picture.read_bytes())
+        write_picture("bandgap", drawn, build, PICTURE)
     return views(build)

@@ -20,6 +20,17 @@ VREC_PORT = (-200, 100)
 VSS_PORT = (-200, 200)
 
 
+class Rows:
+    """Heights of a group of inverters and switches: VREC rail, pfets, nfets, VSS rail and the node between."""
+
+    def __init__(self, y0):
+        self.vrec = y0 + 60
+        self.p = self.vrec + 60
+        self.n = self.p + 160
+        self.vss = self.n + 80
+        self.node = (self.p + self.n) // 2
+
+
 class Sheet:
     """A page and the bandgap's devices, each placed once."""
 
@@ -54,6 +65,19 @@ class Sheet:
     def body_to_source(self, pins, rail_y):
         """Tie the body to the source and run on to the rail."""
         self.wire(pins["B"], (pins["B"][0], rail_y))
+
+    def supplies(self, pfets, nfets, rows, drops=()):
+        """Tie each pfet's body to VREC and each nfet's to VSS, drop the points of drops to VSS, and label both rails."""
+        for pins in pfets:
+            self.body_to_source(pins, rows.vrec)
+        for pins in nfets:
+            self.body_to_source(pins, rows.vss)
+        for x, y in drops:
+            self.wire((x, y), (x, rows.vss))
+        self.wire((pfets[0]["S"][0] - 80, rows.vrec), (max(pins["S"][0] for pins in pfets), rows.vrec))
+        self.rail_label((pfets[0]["S"][0] - 80, rows.vrec), "VREC")
+        self.wire((nfets[0]["S"][0] - 80, rows.vss), (max([pins["S"][0] for pins in nfets] + [x for x, _ in drops]), rows.vss))
+        self.rail_label((nfets[0]["S"][0] - 80, rows.vss), "VSS")
 
     def body_out(self, pins, x, rail_y):
         """Lead the body out between the device texts to x, then to the rail."""
@@ -286,51 +310,39 @@ def compensation(sheet, x0, y0):
 
 def start_up(sheet, x0, y0):
     """S integrates the output current against MSL; while it is low, MSK kicks the tail and SB is high."""
-    vrec_y = y0 + 60
-    p_y = vrec_y + 60
-    n_y = p_y + 160
-    vss_y = n_y + 80
-    node_y = (p_y + n_y) // 2
+    rows = Rows(y0)
 
     # build S from MSS, MSL and CS
-    mss = sheet.place("MSS", x0 + 160, p_y)
-    msl = sheet.place("MSL", x0 + 160, n_y)
-    sheet.label(mss["G"], (mss["G"][0] - 40, p_y), "Y")
-    sheet.label(msl["G"], (msl["G"][0] - 40, n_y), "X0")
+    mss = sheet.place("MSS", x0 + 160, rows.p)
+    msl = sheet.place("MSL", x0 + 160, rows.n)
+    sheet.label(mss["G"], (mss["G"][0] - 40, rows.p), "Y")
+    sheet.label(msl["G"], (msl["G"][0] - 40, rows.n), "X0")
     sheet.wire(mss["D"], msl["D"])
-    cs = sheet.place(sheet.members("CS_")[0].name, x0 + 400, node_y + 70)
+    cs = sheet.place(sheet.members("CS_")[0].name, x0 + 400, rows.node + 70)
 
     # add the kick and the inverter
-    msk = sheet.place("MSK", x0 + 620, p_y)
-    msip = sheet.place("MSIP", x0 + 860, p_y)
-    msin = sheet.place("MSIN", x0 + 860, n_y)
+    msk = sheet.place("MSK", x0 + 620, rows.p)
+    msip = sheet.place("MSIP", x0 + 860, rows.p)
+    msin = sheet.place("MSIN", x0 + 860, rows.n)
     input_x = msip["G"][0] - 40
-    sheet.wire(mss["D"], (mss["D"][0], node_y), (input_x, node_y))
-    sheet.wire(cs["c0"], (cs["c0"][0], node_y))
-    sheet.wire((msk["G"][0] - 40, node_y), (msk["G"][0] - 40, p_y), msk["G"])
-    sheet.wire(msip["G"], (input_x, p_y), (input_x, n_y), msin["G"])
-    sheet.label((x0 + 500, node_y), (x0 + 500, node_y - 40), "S")
+    sheet.wire(mss["D"], (mss["D"][0], rows.node), (input_x, rows.node))
+    sheet.wire(cs["c0"], (cs["c0"][0], rows.node))
+    sheet.wire((msk["G"][0] - 40, rows.node), (msk["G"][0] - 40, rows.p), msk["G"])
+    sheet.wire(msip["G"], (input_x, rows.p), (input_x, rows.n), msin["G"])
+    sheet.label((x0 + 500, rows.node), (x0 + 500, rows.node - 40), "S")
     sheet.label(msk["D"], (msk["D"][0], msk["D"][1] + 20), "K")
     sheet.wire(msip["D"], msin["D"])
-    sheet.label((msip["D"][0], node_y), (msip["D"][0] + 120, node_y), "SB")
+    sheet.label((msip["D"][0], rows.node), (msip["D"][0] + 120, rows.node), "SB")
 
     # tie the supplies
-    for pins in (mss, msk, msip):
-        sheet.body_to_source(pins, vrec_y)
-    for pins in (msl, msin):
-        sheet.body_to_source(pins, vss_y)
-    sheet.wire(cs["c1"], (cs["c1"][0], vss_y))
-    sheet.wire((mss["S"][0] - 80, vrec_y), (msip["S"][0], vrec_y))
-    sheet.rail_label((mss["S"][0] - 80, vrec_y), "VREC")
-    sheet.wire((msl["S"][0] - 80, vss_y), (msin["S"][0], vss_y))
-    sheet.rail_label((msl["S"][0] - 80, vss_y), "VSS")
+    sheet.supplies((mss, msk, msip), (msl, msin), rows, drops=(cs["c1"],))
 
     found = sheet.found
     caption = (f"start-up: MSS {_mos_size(found['MSS'])}, MSL {_mos_size(found['MSL'])}, MSK {_mos_size(found['MSK'])}, "
                f"CS {_cap_size(sheet.members('CS_'))}")
     right = msip["D"][0] + 280
-    sheet.page.group("start-up", x0, y0, right, vss_y + 40, caption)
-    return right, vss_y + 40
+    sheet.page.group("start-up", x0, y0, right, rows.vss + 40, caption)
+    return right, rows.vss + 40
 
 
 def switches(sheet, x0, y0):
@@ -366,45 +378,34 @@ def switches(sheet, x0, y0):
 
 def sense(sheet, x0, y0):
     """MRH compares VREC with the R2A tap against MRHN; H and its inverse HB."""
-    vrec_y = y0 + 60
-    p_y = vrec_y + 60
-    n_y = p_y + 160
-    vss_y = n_y + 80
-    node_y = (p_y + n_y) // 2
+    rows = Rows(y0)
 
     # sense VREC against the tap
-    mrh = sheet.place("MRH", x0 + 200, p_y)
-    mrhn = sheet.place("MRHN", x0 + 200, n_y)
+    mrh = sheet.place("MRH", x0 + 200, rows.p)
+    mrhn = sheet.place("MRHN", x0 + 200, rows.n)
     tap = sheet.found["MRH"].nets[1]
-    sheet.label(mrh["G"], (mrh["G"][0] - 40, p_y), tap)
-    sheet.label(mrhn["G"], (mrhn["G"][0] - 40, n_y), "X0")
+    sheet.label(mrh["G"], (mrh["G"][0] - 40, rows.p), tap)
+    sheet.label(mrhn["G"], (mrhn["G"][0] - 40, rows.n), "X0")
     sheet.wire(mrh["D"], mrhn["D"])
 
     # invert H to HB
-    mrhip = sheet.place("MRHIP", x0 + 480, p_y)
-    mrhin = sheet.place("MRHIN", x0 + 480, n_y)
+    mrhip = sheet.place("MRHIP", x0 + 480, rows.p)
+    mrhin = sheet.place("MRHIN", x0 + 480, rows.n)
     input_x = mrhip["G"][0] - 40
-    sheet.wire(mrh["D"], (mrh["D"][0], node_y), (input_x, node_y))
-    sheet.wire(mrhip["G"], (input_x, p_y), (input_x, n_y), mrhin["G"])
-    sheet.label((x0 + 330, node_y), (x0 + 330, node_y - 40), "H")
+    sheet.wire(mrh["D"], (mrh["D"][0], rows.node), (input_x, rows.node))
+    sheet.wire(mrhip["G"], (input_x, rows.p), (input_x, rows.n), mrhin["G"])
+    sheet.label((x0 + 330, rows.node), (x0 + 330, rows.node - 40), "H")
     sheet.wire(mrhip["D"], mrhin["D"])
-    sheet.label((mrhip["D"][0], node_y), (mrhip["D"][0] + 100, node_y), "HB")
+    sheet.label((mrhip["D"][0], rows.node), (mrhip["D"][0] + 100, rows.node), "HB")
 
     # tie the supplies
-    for pins in (mrh, mrhip):
-        sheet.body_to_source(pins, vrec_y)
-    for pins in (mrhn, mrhin):
-        sheet.body_to_source(pins, vss_y)
-    sheet.wire((mrh["S"][0] - 80, vrec_y), (mrhip["S"][0], vrec_y))
-    sheet.rail_label((mrh["S"][0] - 80, vrec_y), "VREC")
-    sheet.wire((mrhn["S"][0] - 80, vss_y), (mrhin["S"][0], vss_y))
-    sheet.rail_label((mrhn["S"][0] - 80, vss_y), "VSS")
+    sheet.supplies((mrh, mrhip), (mrhn, mrhin), rows)
 
     found = sheet.found
     caption = f"READY sense: MRH {_mos_size(found['MRH'])} from {tap}, MRHN {_mos_size(found['MRHN'])}"
     right = mrhip["D"][0] + 180
-    sheet.page.group("ready sense", x0, y0, right, vss_y + 40, caption)
-    return right, vss_y + 40
+    sheet.page.group("ready sense", x0, y0, right, rows.vss + 40, caption)
+    return right, rows.vss + 40
 
 
 def delay(sheet, x0, y0):
@@ -473,51 +474,39 @@ def delay(sheet, x0, y0):
 
 def output(sheet, x0, y0):
     """D through two inverters to READY, CR on READY. Returns the box and where READY leaves."""
-    vrec_y = y0 + 60
-    p_y = vrec_y + 60
-    n_y = p_y + 160
-    vss_y = n_y + 80
-    node_y = (p_y + n_y) // 2
+    rows = Rows(y0)
 
     # invert D twice
-    mrdip = sheet.place("MRDIP", x0 + 200, p_y)
-    mrdin = sheet.place("MRDIN", x0 + 200, n_y)
+    mrdip = sheet.place("MRDIP", x0 + 200, rows.p)
+    mrdin = sheet.place("MRDIN", x0 + 200, rows.n)
     input_x = mrdip["G"][0] - 40
-    sheet.wire(mrdip["G"], (input_x, p_y), (input_x, n_y), mrdin["G"])
-    sheet.label((input_x, node_y), (input_x - 40, node_y), "D")
+    sheet.wire(mrdip["G"], (input_x, rows.p), (input_x, rows.n), mrdin["G"])
+    sheet.label((input_x, rows.node), (input_x - 40, rows.node), "D")
     sheet.wire(mrdip["D"], mrdin["D"])
 
-    mrop = sheet.place("MROP", x0 + 500, p_y)
-    mron = sheet.place("MRON", x0 + 500, n_y)
+    mrop = sheet.place("MROP", x0 + 500, rows.p)
+    mron = sheet.place("MRON", x0 + 500, rows.n)
     second_x = mrop["G"][0] - 40
-    sheet.wire(mrdip["D"], (mrdip["D"][0], node_y), (second_x, node_y))
-    sheet.wire(mrop["G"], (second_x, p_y), (second_x, n_y), mron["G"])
-    sheet.label((mrdip["D"][0] + 120, node_y), (mrdip["D"][0] + 120, node_y - 40), "DB")
+    sheet.wire(mrdip["D"], (mrdip["D"][0], rows.node), (second_x, rows.node))
+    sheet.wire(mrop["G"], (second_x, rows.p), (second_x, rows.n), mron["G"])
+    sheet.label((mrdip["D"][0] + 120, rows.node), (mrdip["D"][0] + 120, rows.node - 40), "DB")
     sheet.wire(mrop["D"], mron["D"])
 
     # lead READY past CR to the port
-    cr = sheet.place(sheet.members("CR_")[0].name, x0 + 720, node_y + 70)
-    out = (cr["c0"][0] + 200, node_y)
-    sheet.wire(mrop["D"], (mrop["D"][0], node_y), out)
-    sheet.wire(cr["c0"], (cr["c0"][0], node_y))
-    sheet.label((out[0] - 60, node_y), (out[0] - 60, node_y - 40), "READY")
+    cr = sheet.place(sheet.members("CR_")[0].name, x0 + 720, rows.node + 70)
+    out = (cr["c0"][0] + 200, rows.node)
+    sheet.wire(mrop["D"], (mrop["D"][0], rows.node), out)
+    sheet.wire(cr["c0"], (cr["c0"][0], rows.node))
+    sheet.label((out[0] - 60, rows.node), (out[0] - 60, rows.node - 40), "READY")
 
     # tie the supplies
-    for pins in (mrdip, mrop):
-        sheet.body_to_source(pins, vrec_y)
-    for pins in (mrdin, mron):
-        sheet.body_to_source(pins, vss_y)
-    sheet.wire(cr["c1"], (cr["c1"][0], vss_y))
-    sheet.wire((mrdip["S"][0] - 80, vrec_y), (mrop["S"][0], vrec_y))
-    sheet.rail_label((mrdip["S"][0] - 80, vrec_y), "VREC")
-    sheet.wire((mrdin["S"][0] - 80, vss_y), (cr["c1"][0], vss_y))
-    sheet.rail_label((mrdin["S"][0] - 80, vss_y), "VSS")
+    sheet.supplies((mrdip, mrop), (mrdin, mron), rows, drops=(cr["c1"],))
 
     found = sheet.found
     caption = f"READY output: inverters {_mos_size(found['MRDIP'])}, CR {_cap_size(sheet.members('CR_'))}"
     right = out[0] - 40
-    sheet.page.group("ready output", x0, y0, right, vss_y + 40, caption)
-    return (right, vss_y + 40), out
+    sheet.page.group("ready output", x0, y0, right, rows.vss + 40, caption)
+    return (right, rows.vss + 40), out
 
 
 def _draw(sheet):

@@ -6,7 +6,8 @@ from pathlib import Path
 from minshunt.blocks.limiter.circuit import GROUPS, PORTS, devices, load_sizes
 from minshunt.errors import MinshuntError
 from minshunt.checks import wiring
-from minshunt.schematic import PINS, Page, Xschem, block_symbol, block_views, netlist_block, place_device, resistor_chain, symbol_of
+from minshunt.schematic import (PINS, Page, block_symbol, block_views, place_device, resistor_chain, symbol_of, write_netlists,
+                                write_picture)
 from minshunt.spice import nanoseconds
 from minshunt.templates import render
 
@@ -363,22 +364,12 @@ def build_views(sizing, conditions, build="build", png=True, limits="signoff/lim
     from minshunt.spec import Spec
 
     spec = Spec(limits)
-    build = Path(build)
-    drawn = build / "draw" / "limiter"
+    drawn = Path(build) / "draw" / "limiter"
     draw(sizing, conditions, drawn)
     wiring.require_wired(drawn / "limiter.sch", wiring.library([drawn]), PROBED)
-    for name, text in netlist(drawn, build / "xschem" / "limiter").items():
-        if name != "limiter.spice":
-            check_figures(name.removesuffix(".spice"), text, spec)
-        target = build / "netlist" / name if name == "limiter.spice" else build / "benches" / "limiter" / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
+    write_netlists("limiter", BENCHES, drawn, build, check=lambda bench, deck: check_figures(bench, deck, spec))
     if png:
-        picture = Xschem(build / "xschem" / "limiter", library=(drawn,)).png(drawn / "limiter.sch", "limiter", *PICTURE)
-        (drawn / "limiter.png").write_bytes(picture.read_bytes())
+        write_picture("limiter", drawn, build, PICTURE)
     return views(build)
 
 
-def netlist(drawn, build):
-    """The limiter's netlist and the bench decks, netlisted by xschem from the drawn folder."""
-    return netlist_block("limiter", BENCHES, drawn, build)
