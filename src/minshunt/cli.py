@@ -107,9 +107,32 @@ def _draw(arguments):
 
 
 def _check(arguments):
+    if arguments.name == "centroid":
+        _centroid(arguments)
+    else:
+        _guard_ring(arguments)
+
+
+def _centroid(arguments):
+    from minshunt.checks.centroid import check, measures
+
+    sizes = block(arguments.block).load_sizes(_sizes(arguments))
+    ratio = sizes.get("core", {}).get("ratio")
+    if ratio is None:
+        raise MinshuntError(f"the {arguments.block} has no pnp array to check")
+    gds = arguments.gds or f"build/gds/{arguments.block}.gds"
+    print(f"minshunt: pnp array of {gds}")
+    for line in measures(check(gds, ratio)):
+        print(f"minshunt: {line}")
+    print("minshunt: centroid check passed")
+
+
+def _guard_ring(arguments):
     from minshunt.checks.guard_ring import check
 
     limiter = block(arguments.block)
+    if not hasattr(limiter, "guard_ring_plan"):
+        raise MinshuntError(f"the {arguments.block} has no shunt with guard rings to check")
     plan = limiter.guard_ring_plan(limiter.load_sizes(_sizes(arguments)))
     gds = arguments.gds or f"build/gds/{arguments.block}.gds"
     diffusion, gates, substrate, well = check(gds, plan)
@@ -226,7 +249,7 @@ def main(argv=None):
     draw.set_defaults(run=_draw)
 
     check = commands.add_parser("check", help="run a project check on the block's layout")
-    check.add_argument("name", choices=["guard-ring"])
+    check.add_argument("name", choices=["guard-ring", "centroid"])
     check.add_argument("block")
     check.add_argument("--gds", help="layout, build/gds/BLOCK.gds unless given")
     check.add_argument("--sizes", help="sizing file, designs/BLOCK/sizing.json unless given")

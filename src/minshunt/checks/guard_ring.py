@@ -1,10 +1,10 @@
 """Guard-ring check of the shunt"""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from minshunt.checks import read_top
 from minshunt.errors import MinshuntError
 from minshunt.kit.layers import LABEL_PURPOSE, LAYERS
 
@@ -36,21 +36,6 @@ class Ring:
 
 class GuardRingError(MinshuntError):
     pass
-
-
-def _read(gds):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise GuardRingError(f"guard ring: the layout {gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise GuardRingError(f"guard ring: the layout {gds} can't be read: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GuardRingError(f"guard ring: {gds} has {len(tops)} top cells, not one")
-    return layout, tops[0]
 
 
 class Nets:
@@ -151,7 +136,7 @@ def _space(one, other, limit):
 
 def check(gds, plan):
     """Measure the shunt's rings. Returns the p+ ring and the n-well ring, or raises GuardRingError."""
-    layout, top = _read(gds)
+    layout, top = read_top(gds, GuardRingError, "guard ring")
     diffusion, gates = shunt_diffusion(layout, top, plan)
     nets = Nets(layout, top)
 

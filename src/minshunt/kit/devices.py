@@ -54,6 +54,16 @@ def xhigh_po_width(model):
     raise MinshuntError(f"{model} is not an xhigh_po resistor of the kit")
 
 
+def generator(model, params):
+    """The name of Magic's generator for a kit device: res_high_po has one for each of its fixed widths."""
+    if model != HIGH_PO:
+        return model
+    width = float(params["W"])
+    if width not in XHIGH_PO_WIDTHS:
+        raise MinshuntError(f"width {width:g} um of {model} is not one that Magic generates: {sorted(XHIGH_PO_WIDTHS)}")
+    return f"{HIGH_PO}_{XHIGH_PO_WIDTHS[width]}"
+
+
 def kind(model):
     """The kind of a kit model: nfet, pfet, resistor, mim or pnp."""
     if model in KINDS:

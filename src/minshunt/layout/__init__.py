@@ -10,6 +10,8 @@ from minshunt.layout.sheet import Sheet
 def build_layout(block, sizes_path, build_dir):
     """Generate a block's device cells, place and wire them, and write build_dir/gds/NAME.gds."""
     devices = block.devices(block.load_sizes(sizes_path))
+    if hasattr(block, "layout_devices"):
+        devices = block.layout_devices(devices)
     build = Path(build_dir)
     cells, used = generator_cells(block.NAME, devices, block.GENERATOR_OPTIONS)
     paths = run_magic(cells, build / "layout" / block.NAME)

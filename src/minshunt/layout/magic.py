@@ -21,6 +21,7 @@ class GeneratorCell:
     name: str
     model: str
     parameters: str
+    generator: str
 
 
 def _number(value):
@@ -31,7 +32,8 @@ def generator_values(device, options=None):
     """The Magic generator's parameters for one device."""
     kind = kit.kind(device.model)
     if kind == "resistor":
-        return {"w": kit.xhigh_po_width(device.model), "l": device.params["L"], "nx": 1, "guard": 0}
+        width = float(device.params["W"]) if device.model == kit.HIGH_PO else kit.xhigh_po_width(device.model)
+        return {"w": width, "l": device.params["L"], "nx": 1, "guard": 0}
     if kind == "mim":
         return {"w": device.params["W"], "l": device.params["L"], "nx": 1, "ny": 1}
     if kind == "pnp":
@@ -52,12 +54,13 @@ def _cell_name(prefix, model, values):
 def generator_cells(prefix, devices, options=None):
     """One generator cell for each distinct model and parameter set, and the cell of every device by name.
 
-    options maps a device name to the generator options that replace a transistor's defaults.
+    options maps a device name, or "*" for every transistor not named, to the generator options that replace
+    a transistor's defaults.
     """
     options = options or {}
     cells, used = {}, {}
     for device in devices:
-        values = generator_values(device, options.get(device.name))
+        values = generator_values(device, options.get(device.name, options.get("*")))
         parameters = " ".join(f"{key} {_number(value)}" for key, value in values.items())
         key = (device.model, parameters)
         if key not in cells:
@@ -67,7 +70,7 @@ def generator_cells(prefix, devices, options=None):
             while name in taken:
                 count += 1
                 name = f"{base}_{count}"
-            cells[key] = GeneratorCell(name, device.model, parameters)
+            cells[key] = GeneratorCell(name, device.model, parameters, kit.generator(device.model, device.params))
         used[device.name] = cells[key].name
     return list(cells.values()), used
 

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from minshunt.errors import MinshuntError
 from minshunt.kit import devices as kit
+from minshunt.kit.layers import LABEL_PURPOSE, PIN_PURPOSE
 
 
 @dataclass
@@ -105,6 +106,10 @@ def read_cell(sheet, name, path, model):
     for index in source.layer_indexes():
         info = source.get_info(index)
         shapes = tops[0].shapes(index)
+
+        # Leave out the generator's terminal labels, which would name every flattened copy's nets alike
+        if info.datatype in (LABEL_PURPOSE, PIN_PURPOSE):
+            continue
         if not shapes.is_empty():
             cell.shapes(sheet.layout.layer(info.layer, info.datatype)).insert(shapes)
     if cell.bbox().empty():

@@ -6,7 +6,7 @@ drc off
 # Generate {{ cell.name }}
 load {{ cell.name }}
 box 0 0 0 0
-if {[catch {magic::gencell sky130::{{ cell.model }} {{ cell.name }}_0 {{ cell.parameters }}} problem]} {
+if {[catch {magic::gencell sky130::{{ cell.generator }} {{ cell.name }}_0 {{ cell.parameters }}} problem]} {
     puts "MINSHUNT FAILED {{ cell.name }}: $problem"
     quit -noprompt
 }
