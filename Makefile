@@ -6,7 +6,8 @@ MINSHUNT = $(PYTHON) -m minshunt.cli
 # Every block, each with designs/NAME/sizing.json and signoff/NAME.toml
 BLOCKS = limiter bandgap
 
-# Blocks with a layout and hand-over views; the bandgap's come in later releases
+# Blocks with a layout, and those with hand-over views too; the bandgap's views come in a later release
+LAID = limiter bandgap
 DRAWN = limiter
 
 .PHONY: all install tables plots size netlist draw views check layout update test pytest signoff report clean
@@ -35,7 +36,7 @@ size: $(BLOCKS:%=size-%)
 netlist: $(BLOCKS:%=netlist-%)
 draw: $(BLOCKS:%=draw-%)
 views: $(DRAWN:%=views-%)
-layout: $(DRAWN:%=layout-%)
+layout: $(LAID:%=layout-%)
 update: $(BLOCKS:%=update-%)
 signoff: $(BLOCKS:%=signoff-%)
 report: $(BLOCKS:%=report-%)
@@ -70,8 +71,7 @@ update-bandgap:
 signoff-limiter: layout-limiter draw-limiter views-limiter
 	signoff run signoff/limiter.toml
 
-# The bandgap is held on its schematic until its layout exists
-signoff-bandgap: draw-bandgap
+signoff-bandgap: layout-bandgap draw-bandgap
 	signoff run signoff/bandgap.toml
 
 # After a whole sign-off: the predictions beside its figures, and the datasheet with its plots
@@ -81,6 +81,7 @@ report-%: signoff-%
 # Project checks of the layout
 check: layout
 	$(MINSHUNT) check guard-ring limiter
+	$(MINSHUNT) check centroid bandgap
 
 pytest: tables layout draw views views draw
 	$(PYTHON) -m pytest -v tests
@@ -89,6 +90,7 @@ test: tables layout draw views
 	@start=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
 	  echo "time: pytest $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	$(MINSHUNT) check guard-ring limiter
+	$(MINSHUNT) check centroid bandgap
 	@for block in $(BLOCKS); do \
 	  start=$$(date +%s); signoff run signoff/$$block.toml; status=$$?; \
 	  echo "time: signoff run $$block $$(( $$(date +%s) - start )) s"; test $$status -eq 0 || exit 1; \

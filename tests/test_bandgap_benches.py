@@ -158,3 +158,32 @@ def test_tail_current_against_its_prediction(tmp_path):
     figures, _ = run_bench(tmp_path, "tempco", "tt", 27, netlist_copy(tmp_path), edit=edit)
     print(f"tail current {figures['tail'] * 1e9:.1f} nA in simulation, {predicted * 1e9:.1f} nA predicted")
     assert abs(figures["tail"] / predicted - 1) < 0.1
+
+
+def _ready_held_high(folder):
+    """A netlist copy whose READY output stage is held on, so that READY follows VREC."""
+    netlist = netlist_copy(folder)
+    text = netlist.read_text()
+    text, count = re.subn(r"^(XMROP READY) DB ", r"\1 VSS ", text, flags=re.M)
+    text, second = re.subn(r"^(XMRON READY) DB ", r"\1 VSS ", text, flags=re.M)
+    assert count == second == 1, "the READY output stage was not found"
+    netlist.write_text(text)
+    return netlist
+
+
+def test_ready_that_never_falls_is_read_at_the_ramp_end(tmp_path):
+    netlist = _ready_held_high(tmp_path)
+    figures, output = run_bench(tmp_path, "step", "tt", 27, netlist)
+    print(f"drop ratio {figures['drop_ratio']:.4f}; step deviation {figures['deviation'] * 1e3:.2f} mV")
+    assert "Error" not in output
+    assert figures["drop_ratio"] < SPEC.row("ready_release").low
+    assert figures["deviation"] < SPEC.row("step_ring").high
+
+
+def test_ready_that_never_falls_in_the_pause_counts_from_the_threshold(tmp_path):
+    netlist = _ready_held_high(tmp_path)
+    figures, _ = run_bench(tmp_path, "restart", "tt", 27, netlist, {"rs": "1000"})
+    print(f"READY least {figures['ready_hold']:.3f} V over half VREC; tready {figures['tready']:g} s, error {figures['ready_error']:.4f}")
+    assert figures["ready_hold"] > 0
+    assert figures["tready"] == 0
+    assert figures["ready_error"] > 0

@@ -22,7 +22,7 @@ C {code_shown.sym} 500 -100 0 0 {name=deck only_toplevel=false value="* bandgap 
 * Start every operating point at the predicted VREF, the amplifier's output and the logic levels:
 * the core's zero-current state is also an operating point, and a fresh start from the default
 * guess can return it
-.nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.243 v(xdut.x1)=0.6459 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1

@@ -21,12 +21,14 @@ C {code_shown.sym} 500 -100 0 0 {name=deck only_toplevel=false value="* bandgap 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=2.4
 * Newton needs more than the default iterations at many points. When it gives up, gmin stepping
-* can land on a point a few millivolts off, or in the zero-current state.
-.option reltol=1e-4 itl1=1000 itl2=1000
+* can land on a point a few millivolts off, or in the zero-current state. The gmin steps are fixed,
+* because ngspice's dynamic stepping took the extracted netlist's first point at ff, -25 C into a
+* res_xhigh_po body that it could not evaluate, and that error voids the run.
+.option reltol=1e-4 itl1=1000 itl2=1000 gminsteps=100
 * Start every operating point at the predicted VREF, the amplifier's output and the logic levels:
 * the core's zero-current state is also an operating point, and a fresh start from the default
 * guess can return it
-.nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.243 v(xdut.x1)=0.6459 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1

@@ -42,10 +42,42 @@ let margin = v(ready) - v(half)
 meas tran ready_hold min margin from=6e-05 to=0.000122358
 meas tran vrec_least min v(vrec) from=6e-05 to=0.000122358
 meas tran tpass when v(vrec)=2.34 rise=1 from=6e-05
-meas tran trise when v(ready)=v(half) rise=1 from=6e-05
-meas tran vref_ready find v(vref) at=trise
 meas tran vref_settled avg v(vref) from=0.000120358 to=0.000122358
+
+* READY's first rise above half of VREC after the pause began. A READY that never fell is high when
+* VREC passes the threshold, so it counts as risen then, with VREF's error at that moment.
+let high = v(ready) gt v(half)
+let trise = -1
+let vref_ready = 0
+let index = 1
+while index < length(time)
+  if time[index] ge 6e-05
+    if high[index] and not high[index - 1]
+      let trise = time[index]
+      let vref_ready = v(vref)[index]
+      break
+    end
+  end
+  let index = index + 1
+end
+if trise lt 0
+  meas tran ready_at find v(ready) at=tpass
+  meas tran half_at find v(half) at=tpass
+  meas tran vref_at find v(vref) at=tpass
+  if ready_at gt half_at
+    let trise = tpass
+    let vref_ready = vref_at
+  end
+end
+if trise lt 0
+  echo \\"Error: READY is low at the end of the run\\"
+end
+
+* a READY that rises before VREC passes the threshold counts from the threshold, as on a start
 let tready = trise - tpass
+if tready lt 0
+  let tready = 0
+end
 let ready_error = abs(vref_ready - vref_settled)/vref_settled
 print tready ready_error vref_settled ready_hold vrec_least
 .endc

@@ -30,7 +30,7 @@ C {code_shown.sym} 500 -100 0 0 {name=deck only_toplevel=false value="* bandgap 
 * Start every operating point at the predicted VREF, the amplifier's output and the logic levels:
 * the core's zero-current state is also an operating point, and a fresh start from the default
 * guess can return it
-.nodeset v(vref)=1.243 v(xdut.x1)=0.6458 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
+.nodeset v(vref)=1.243 v(xdut.x1)=0.6459 v(xdut.y)=1.377 v(xdut.s)=2.4 v(xdut.sb)=0 v(xdut.h)=2.4 v(xdut.hb)=0 v(xdut.d)=2.4 v(xdut.db)=0 v(ready)=2.4
 
 .control
 set num_threads=1
@@ -51,9 +51,21 @@ meas tran out_down when off_low=0.001 fall=last from=5e-05 to=9e-05
 let deviation = max(deviation_up, deviation_down)
 let tsettle = max(out_up - 1e-05, out_down - 5e-05)
 
-* VREF when READY falls on the ramp down
-meas tran tfall when v(ready)=v(half) fall=1 from=0.00013
-meas tran vref_fall find v(vref) at=tfall
+* VREF when READY first falls below half of VREC on the ramp down. A READY that never falls is read
+* at the ramp's end, over which its true figure can only lie lower, so the row fails on a figure and
+* the step rows of the run are still judged.
+let below = v(ready) lt v(half)
+let vref_fall = v(vref)[length(time) - 1]
+let index = 0
+while index < length(time)
+  if time[index] ge 0.00013
+    if below[index]
+      let vref_fall = v(vref)[index]
+      break
+    end
+  end
+  let index = index + 1
+end
 let drop_ratio = vref_fall/vref_nominal
 print deviation tsettle drop_ratio vref_high vref_low
 .endc

@@ -15,13 +15,13 @@ B 4 2140 2030 2820 2430 {fill=false dash=5 group="ready sense"}
 B 4 2960 2030 4120 2710 {fill=false dash=5 group="ready delay"}
 B 4 4260 2030 5140 2430 {fill=false dash=5 group="ready output"}
 T {core: 1 and 24 pnp_05v5_W3p40L3p40, R1 8 and R2 2 x 58 segments of 50.67 x 0.35 um res_high_po} 0 -30 0 0 0.3 0.3 {}
-T {first stage: tail 11 + 1 x 50 um res_xhigh_po_0p35, MP1/MP2 390/8 nf 39, MN3/MN4 70/8 nf 14} 2910 -30 0 0 0.3 0.3 {}
+T {first stage: tail 11 + 1 x 50 um res_xhigh_po_0p35, MP1/MP2 400/8 nf 40, MN3/MN4 70/8 nf 14} 2910 -30 0 0 0.3 0.3 {}
 T {second stage: MN5 35/8 nf 7, MP6 1/4, MP7 8/4 nf 8} 3940 -30 0 0 0.3 0.3 {}
 T {compensation: CC 10 x 20 x 20 um, CFB 3 x 14 x 14 um, CY 1 x 10 x 10 um, CREF 1 x 18 x 18 um} 2910 1320 0 0 0.3 0.3 {}
 T {start-up: MSS 1/2, MSL 1/8, MSK 2/2, CS 1 x 5 x 5 um} 0 2000 0 0 0.3 0.3 {}
 T {start-up switches: MSAB and MSE 1/1} 1300 2000 0 0 0.3 0.3 {}
 T {READY sense: MRH 1/8 from R2A_30, MRHN 5/8} 2140 2000 0 0 0.3 0.3 {}
-T {READY delay: MRU 1/8, MRD 10/8 nf 2, MRL 1/8, CD 1 x 10 x 10 um} 2960 2000 0 0 0.3 0.3 {}
+T {READY delay: MRU 1/8, MRD 10/8 nf 2, MRL 1/8, CD 1 x 7 x 7 um} 2960 2000 0 0 0.3 0.3 {}
 T {READY output: inverters 1/1, CR 1 x 5 x 5 um} 4260 2000 0 0 0.3 0.3 {}
 N -200 100 -140 100 {}
 N -200 200 -140 200 {}
@@ -796,8 +796,8 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3040 1000 2 0 {name=RT_11 L=50 model=res_
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3140 1000 0 0 {name=RK_1 L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3040 60 0 0 {name=l8 lab=VREC}
 C {lab_pin.sym} 3090 1090 0 0 {name=l9 lab=K}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 560 0 0 {name=MP1 L=8 W=390 nf=39 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 560 0 1 {name=MP2 L=8 W=390 nf=39 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 560 0 0 {name=MP1 L=8 W=400 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 560 0 1 {name=MP2 L=8 W=400 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3240 560 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 3660 560 0 1 {name=l11 lab=B}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3340 860 0 1 {name=MN3 L=8 W=70 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -874,7 +874,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3180 2490 0 0 {name=MRDS L=1 W=1 nf=1 mult=1
 C {lab_pin.sym} 3080 2430 0 0 {name=l47 lab=SB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3460 2490 0 0 {name=MRL L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3400 2490 0 0 {name=l48 lab=X0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 2500 0 0 {name=CD_1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 2500 0 0 {name=CD_1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3960 2490 0 1 {name=MRDH L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3960 2580 0 1 {name=MRD L=8 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3880 2390 0 0 {name=l49 lab=D}

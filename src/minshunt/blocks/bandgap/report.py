@@ -182,7 +182,7 @@ def unsimulated(sizing):
 
     # Area
     area = number(section(sizing, "area", dict), "total", "in area")
-    found.append((Case("area:estimate", "area", "whole bandgap", area, None, None, "um2"), "No layout of the bandgap is drawn yet."))
+    found.append((Case("area:estimate", "area", "whole bandgap", area, None, None, "um2"), "No bench simulates an area; tests/test_bandgap_layout.py holds the estimate within 20% of the layout's bounding box."))
     return found
 
 

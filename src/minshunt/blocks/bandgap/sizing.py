@@ -168,13 +168,12 @@ class Sizer:
         if step > 1:
             raise MinshuntError(f"the unit current {unit:g} A is over half the tail, so MN5 would outgrow the mirror")
         self.step = step
-        self.devices = {"pair": self.start("pair", PFET, tail / 2), "mirror": self.start("mirror", NFET, tail / 2)}
-        self.devices["mirror"] = self._whole_step(self.devices["mirror"])
+        self.devices = {group: self._whole(group, self.start(group, model, tail / 2)) for group, model in (("pair", PFET), ("mirror", NFET))}
         target = self.choices.get("mismatch", "target")
 
         # Add the fingers that lower the variance of VREF most for the gate area they add
         def grow(group, device):
-            grown = self._whole_step(device.more()) if group == "mirror" else device.more()
+            grown = self._whole(group, device.more())
             return None if grown.fingers > MOST_FINGERS else grown
 
         devices, sigma = grow_cheapest(self.devices, self.sigma, target, grow, lambda group, device, grown: grown.area - device.area)
@@ -250,9 +249,13 @@ class Sizer:
         """MN5 at the mirror's density."""
         return Device(NFET, mirror.length, mirror.finger_width, round(mirror.fingers * self.step))
 
-    def _whole_step(self, device):
+    def _whole(self, group, device):
+        """The device grown to whole units of its common-centroid array, and for the mirror to a whole MN5."""
+        units = self.choices.get(group, "units")
+        if units != int(units):
+            raise MinshuntError(f"{self.choices.path} [{group}] units must be a whole number, not {units:g}")
         fingers = device.fingers
-        while abs(fingers * self.step - round(fingers * self.step)) > 1e-6:
+        while fingers % int(units) or (group == "mirror" and abs(fingers * self.step - round(fingers * self.step)) > 1e-6):
             fingers += 1
         return Device(device.model, device.length, device.finger_width, fingers)
 
@@ -455,7 +458,7 @@ class Sizer:
         return tempco, places
 
     def area_estimate(self):
-        """Drawn area of the devices with their generators' overhead, and the wiring of the choices."""
+        """Drawn area of the devices with their generators' overhead, and the wiring and gaps that the utilization leaves."""
         def mos(device, ring=2.0):
             return (device.fingers * (device.length + 0.95) + 0.95 + ring) * (device.finger_width + 1.0 + ring)
 
@@ -470,15 +473,18 @@ class Sizer:
         caps += sum((self.choices.get("loop", key) + space) ** 2 for key in ("cy_side", "cref_side"))
         caps += (self.choices.get("startup", "cs_side") + space) ** 2
         caps += sum((self.choices.get("ready", key) + space) ** 2 for key in ("cd_side", "cr_side"))
-        parts = {
-            "pnp_array": (side * pitch) ** 2,
-            "resistors": chain(self.r1, 1) + chain(self.r2, 2) + chain(self.tail, 1),
-            "capacitors": caps,
+        core = {"pnp_array": (side * pitch) ** 2, "resistors": chain(self.r1, 1) + chain(self.r2, 2) + chain(self.tail, 1)}
+        parts = core | {
+            # The capacitors lie on the third and fourth metal over the core; only what does not fit there adds area
+            "capacitors": max(0.0, caps - sum(core.values())),
             "amplifier": 2 * mos(self.devices["pair"]) + 2 * mos(self.devices["mirror"]) + mos(self.devices["stage"])
                          + mos(self.units(1)) + mos(self.units(self.output_units)),
             "start-up and ready": sum(mos(device) for device in self.fixed.values()),
-            "wiring": self.choices.get("area", "wiring"),
         }
+        utilization = self.choices.get("area", "utilization")
+        if utilization >= 1:
+            raise MinshuntError(f"{self.choices.path} [area] utilization must be under 1, not {utilization:g}")
+        parts["wiring"] = sum(parts.values()) * (1 / utilization - 1)
         parts["total"] = sum(parts.values())
         return parts
 

@@ -7,8 +7,10 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd={{ (nominal) | g }}
 * Newton needs more than the default iterations at many points. When it gives up, gmin stepping
-* can land on a point a few millivolts off, or in the zero-current state.
-.option reltol=1e-4 itl1=1000 itl2=1000
+* can land on a point a few millivolts off, or in the zero-current state. The gmin steps are fixed,
+* because ngspice's dynamic stepping took the extracted netlist's first point at ff, -25 C into a
+* res_xhigh_po body that it could not evaluate, and that error voids the run.
+.option reltol=1e-4 itl1=1000 itl2=1000 gminsteps=100
 {{ nodesets(guess) }}
 .control
 set num_threads=1

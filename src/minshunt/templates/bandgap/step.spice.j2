@@ -28,9 +28,21 @@ meas tran out_down when off_low={{ (window) | g }} fall=last from={{ (down) | g 
 let deviation = max(deviation_up, deviation_down)
 let tsettle = max(out_up - {{ (up) | g }}, out_down - {{ (down) | g }})
 
-* VREF when READY falls on the ramp down
-meas tran tfall when v(ready)=v(half) fall=1 from={{ (ramp) | g }}
-meas tran vref_fall find v(vref) at=tfall
+* VREF when READY first falls below half of VREC on the ramp down. A READY that never falls is read
+* at the ramp's end, over which its true figure can only lie lower, so the row fails on a figure and
+* the step rows of the run are still judged.
+let below = v(ready) lt v(half)
+let vref_fall = v(vref)[length(time) - 1]
+let index = 0
+while index < length(time)
+  if time[index] ge {{ (ramp) | g }}
+    if below[index]
+      let vref_fall = v(vref)[index]
+      break
+    end
+  end
+  let index = index + 1
+end
 let drop_ratio = vref_fall/vref_nominal
 print deviation tsettle drop_ratio vref_high vref_low
 .endc
