@@ -131,3 +131,58 @@ input. With it the model's worst rejection fell from 23 dB to 18 dB for the unit
 segments, which frees the area for the tenth ``CC`` unit, were chosen so that the prediction
 holds (20.5 dB). The simulated figure stays 8.6 dB under that prediction at ff, 125 C, which
 ``designs/bandgap/predicted.md`` lists as its one case outside a factor of 1.5.
+
+Layout parasitics
+-----------------
+
+The first sign-off on the extracted netlist missed rows that the schematic met, and the
+differences were traced by hand runs of the sign-off's own decks on copies of the extracted
+netlist with chosen wiring capacitors removed. The capacitance is extracted alone, for the
+reason that ``signoff/pending`` gives under ``bandgap:pex:rc``.
+
+Removing every wiring capacitor on the sense node ``H`` let ``READY`` fall on the ramp down
+at tt, -25 C as on the schematic, and removing those from ``MN5``'s drain ``Y`` to nodes other
+than ``VREC`` gave back the schematic's step and ripple figures at tt and ff, 125 C (12.8 mV
+deviation, 18.6 us settling and 10.7 dB least rejection, against 30.3 mV, 31.9 us and 2.9 dB
+with them). A larger ``CY`` did not help: with its side at 12 um, 14 um and 17 um the least
+rejection at ff, 125 C fell to 2.5 dB, 2.0 dB and 1.8 dB, because the whole capacitance on ``Y``
+sets the second stage's pole. The tail node ``T`` carries 1.66 pF, most of it the pair's
+n-wells, and removing it moved the figures little (2.7 dB, 30.0 mV, 30.3 us).
+
+Four layouts were tried. Each row gives the wiring capacitance of the sensitive nodes and the
+figures that moved; the third is the committed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - H, D, Y (fF)
+     - figures
+   * - tracks in the order met, ``D``, ``S`` and ``READY``'s capacitors over the Miller bank,
+       ``MRHN`` and ``MSL`` among the mirror's row
+     - 81, 101, 140
+     - psrr_carrier 27.5 dB, psrr_worst -2.2 dB, ready_time 26.9 us; the step, release and
+       restart runs gave no value, because ``READY`` never fell
+   * - tracks ranked so that ``VREF`` keeps away from ``VREC`` and ``Y`` from the amplifier's
+       nodes, with ground tracks between, and ``MRHN`` and ``MSL`` in the logic row
+     - 24, 98, 121
+     - at ff, -25 C: 13.56 MHz rejection 33.6 dB, least 3.3 dB
+   * - the tracks beside ``Y`` on ``VREC``, the timing capacitors over the pair's upper rows,
+       beside the logic
+     - 13, 93, 111
+     - signed-off figures in ``signoff/pending``; psrr_carrier 35.0 dB
+   * - the tracks beside ``Y`` left empty instead
+     - 13, 93, 100
+     - at ff, 125 C: least rejection 2.1 dB and 34.0 mV deviation, against 2.9 dB and
+       30.3 mV for the third, so it was not kept
+
+The delay node ``D`` gained 88 fF to 101 fF of wiring in these layouts over the 200 fF of ``CD``, which took
+``ready_time`` from 18.6 us to 26.8 us and ``restart_time`` to 25.1 us at ss, -25 C. ``CD``
+was cut from a side of 10 um to 7 um, after which they read 16.8 us and 19.0 us, and
+``ready_release`` rose from 0.507 to 0.888, while the two accuracy rows, already missed on the
+schematic, moved from 0.302 to 0.784 and from 0.224 to 0.399.
+
+What is left is the design's, not the wiring's: the ``READY`` comparator balances currents of
+a few nanoamperes at ``H``, and the loop's second pole at ``Y`` has no room for the 49 fF that
+the routing from ``MN5`` to the output mirror adds. A next design should size the second stage
+and ``CY`` with an estimate of that wiring, and sense ``READY`` with more current.

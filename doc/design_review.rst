@@ -154,9 +154,9 @@ and stands as a row of ``signoff/pending``.
      - ``minshunt size bandgap`` sizes the pair and the mirror for a 3 sigma of 15 mV at
        ``VREF`` from the kit's coefficients, and ``READY`` follows its own part: ``VREC``
        against a tap of R2A, the start-up branch off, and a delay.
-     - The ``vref_least`` and ``vref_greatest`` rows held on the xschem netlist of the
-       schematic (1.2211 V and 1.2584 V, 3 sigma of 40 samples, in the sign-off of 25 December
-       2026 on the drawn schematic), the 3 sigma prediction against the 40-sample run in
+     - The ``vref_least`` and ``vref_greatest`` rows met on the extracted netlist of the
+       layout (1.2228 V and 1.2575 V, 3 sigma of 40 samples, in the sign-off of 25 December
+       2026 on the bandgap's first layout), the 3 sigma prediction against the 40-sample run in
        ``designs/bandgap/predicted.md``, and the ``ready_accuracy`` row, which stands open in
        ``signoff/pending``.
    * - T3

@@ -56,8 +56,8 @@ its step with a message that names it.
 | `minshunt crossings limiter` | runs each bench once at the crossings of the specification's ranges on the extracted netlist and writes `doc/limiter_crossings.rst`; outside CI |
 | `minshunt ceiling limiter` | after a whole sign-off, runs the `step` and `ask` decks at each time-step ceiling where their overshoot is worst and at tt, 27 °C and 1 kΩ, and writes `build/ceiling/limiter/study.md`; outside CI |
 | `make views` | writes the LEF of every block from its layout, fits its Verilog-A model to ngspice runs of its netlist and compiles it with OpenVAF, into `build/views/` |
-| `make check` | runs the guard-ring check on the limiter's layout |
-| `make test` | builds the tables, the layouts and the schematics, runs the pytest tests and the guard-ring check, then runs `signoff run signoff/NAME.toml` whole for every block and checks its datasheet against the run |
+| `make check` | runs the guard-ring check on the limiter's layout and the centroid check on the bandgap's pnp array |
+| `make test` | builds the tables, the layouts and the schematics, runs the pytest tests, the guard-ring check and the centroid check, then runs `signoff run signoff/NAME.toml` whole for every block and checks its datasheet against the run |
 | `make layout-limiter` | builds one block; `netlist-NAME`, `update-NAME` and `signoff-NAME` work the same way |
 
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` means that the
@@ -71,8 +71,8 @@ not be read. Either one stops `make test`. The other rows of `signoff/pending`
 until the file holds no row.
 
 The blocks are listed once in the `Makefile` (`BLOCKS`) and once in the registry of
-`src/minshunt/blocks/__init__.py`, and a test fails while the two lists differ. The only
-block so far is `limiter`. `minshunt netlist NAME` and `minshunt layout NAME` stop with a
+`src/minshunt/blocks/__init__.py`, and a test fails while the two lists differ. The blocks
+so far are `limiter` and `bandgap`. `minshunt netlist NAME` and `minshunt layout NAME` stop with a
 message for a name that is not registered or a registered block whose folder is missing.
 
 `.ci/run` installs what the flow uses, runs with an empty `HOME`, prints `signoff/pending`
@@ -524,6 +524,17 @@ It prints what it measured and stops with a message when the file is missing or 
 when no shunt gate is found, when a ring is missing, open, narrower or closer than planned,
 or on another net. `make test` runs it before `signoff run`.
 
+`minshunt check centroid bandgap` (also run by `make check` and by `make test` before
+`signoff run`) reads `build/gds/bandgap.gds` the same way and confirms the matching of the pnp
+array. It finds every `pnp_05v5_W3p40L3p40` emitter (a 3.40 µm p+ square in an n-well) and
+sorts the emitters by their nets: the 24 ratio devices share one net, the single device is
+alone on a net of its own, and a dummy's emitter reaches the substrate's p+ tap. It then
+requires the ratio devices' centroid on the single device's centre within one 5 nm grid step
+in x and in y, and a dummy at every place of the array that neighbours a ratio or single
+device. It prints the counts, the pitch (6.44 µm), both centres and the offset, and stops
+with a message on a missing or unreadable file, on a layout with no such emitter, on a count
+other than the sizes' ratio, on a centroid off the centre and on an open ring of dummies.
+
 Each fault that the specification names is a `[[fault]]` of `signoff/limiter.toml`, planted
 in a copy of the project whose build remakes what the patch touches:
 
@@ -541,9 +552,10 @@ inner nets that are labelled in the top cell, so the layout names `VB` and `G`, 
 
 ## Bandgap
 
-The bandgap of release 2 is sized, drawn in xschem and held on its schematic. Its layout
-and hand-over views come in later issues, so `signoff/bandgap.toml` holds every row to the
-schematic netlist and `signoff/pending` lists each row with its schematic figure.
+The bandgap of release 2 is sized, drawn in xschem and laid out, and `signoff/bandgap.toml`
+holds every row to its extracted netlist. Its hand-over views (LEF, Verilog-A model and
+datasheet) come in a later issue, and `signoff/pending` lists each row that the extracted
+netlist misses, with its figure.
 
 | port | function |
 |---|---|
@@ -566,8 +578,8 @@ which is a second zero-current state. The sizes below are those of
 | core | `Q1`, and `Q2` as 24 parallel instances | `pnp_05v5_W3p40L3p40` |
 | R1, R2A, R2B | `res_high_po_0p35` chains | 8, 58 and 58 segments of 50.67 µm |
 | tail | `res_xhigh_po_0p35` chain from `VREC` to the tail, tapped one segment above it | 12 segments of 50 µm |
-| input pair | `MP1`, `MP2`, `pfet_g5v0d10v5`, body on the tail | 390 µm (39 fingers) by 8 µm |
-| mirror | `MN3`, `MN4`, `nfet_g5v0d10v5` | 70 µm (14 fingers) by 8 µm |
+| input pair | `MP1`, `MP2`, `pfet_g5v0d10v5`, body on the tail | 400 µm (40 fingers, four units of 10) by 8 µm |
+| mirror | `MN3`, `MN4`, `nfet_g5v0d10v5` | 70 µm (14 fingers, two units of 7) by 8 µm |
 | second stage | `MN5`, `nfet_g5v0d10v5` | 35 µm (7 fingers) by 8 µm |
 | output mirror | `MP6` and `MP7`, `pfet_g5v0d10v5` | 1 µm and 8 µm (8 fingers) by 4 µm |
 | compensation | `CC` from `MN5`'s gate to `VSS`, `CFB` from `VREF` to `B`, `CY` from `VREC` to `MP6`'s gate, `CREF` on `VREF` | 10 units of 20 µm, 3 of 14 µm, one of 10 µm and one of 18 µm |
@@ -594,13 +606,68 @@ and at the 2.0 V hold, is confirmed against the predicted `VREF`, and a point th
 solved again from node sets at the predicted `VREF`, the amplifier's output and the logic
 levels.
 
-On the schematic, the sign-off of commit 8e61ecd met every row except three:
-`ready_accuracy` (0.789 at ff, 125 °C, 1 µs ramp), `restart_accuracy` (0.111 at ss, 27 °C)
-and `psrr_worst` (11.9 dB at ff, 125 °C). After the start-up lets go, `VREF` overshoots to
-about 2 V and rings for 20 µs to 30 µs, and `READY`'s delay charges from the output mirror,
-whose current the overshoot multiplies, so `READY` rises before `VREF` settles. Ripple reaches
-`VREF` through the output mirror, the tail chain and `READY`'s sensing at once, and the loop's
-phase margin of 37° to 47° peaks it near the 55 kHz to 65 kHz crossover.
+The pair's and the mirror's fingers grow in whole units of their common-centroid arrays
+(`units` in `choices.toml`), which took the pair from the 39 fingers that the mismatch budget
+needs to 40.
+
+### Bandgap layout
+
+`minshunt layout bandgap` generates every device with Magic's kit generators and places and
+wires them from `src/minshunt/blocks/bandgap/floorplan.py`, whose numbers are named at its top.
+From the bottom up the cell holds a `VSS` strap, the core, four channels of third-metal tracks
+with transistor rows between them, and a `VREC` strap:
+
+| band | contents |
+|---|---|
+| core | one row of 126 `res_high_po` segments (R2A and R2B in mirrored halves of A B B A groups around R1, a dummy at each end), the 14-segment tail row with its dummies, and the 7 × 7 pnp array at the generator's 6.44 µm step, `Q1` in the middle, the 24 ratio devices around it and a ring of 24 dummies |
+| over the core | the ten `CC` units in two rows over the resistor rows, and `CFB`, `CREF` and `CY` over the pnp array |
+| first row | `MN3` and `MN4` units and `MN5`, over the first channel |
+| second row | the other `MN4` and `MN3` units (a cross-quad with the first row), `MRD` and `MRL` |
+| pair | four rows of two 10-finger units, `MP1 MP2`, `MP2 MP1`, `MP2 MP1`, `MP1 MP2`, the middle two about a channel of their own; the timing capacitors `CD`, `CS` and `CR` lie over the upper two |
+| logic row | `MP6`, `MP7` and the start-up and `READY` transistors under the `VREC` strap |
+
+A row's pins drop to their tracks on the second metal, or on the fourth from a row above its
+channel, and each strap takes the pins of its own net. Nets that reach several channels run on
+second-metal lines in a corridor at the left edge. The order of the corridor's lines and of
+each channel's tracks keeps `VREF` away from `VREC` and the tail's kick tap, and puts a `VREC`
+track between `MN5`'s drain `Y` and the amplifier's nodes, since the first extracted sign-off
+showed those couplings in the ripple and step rows. Dummy resistors and pnps are shorted to
+`VSS`. The ports are labelled on third metal at the left edge (`VREC` and `VSS` on their straps,
+`VREF` and `READY` on their tracks), and the nets that the benches' node sets name are labelled
+without a pin shape, so that a planted fault's extraction keeps them. The layout is
+198.1 µm × 192.6 µm (38,166 µm²); the sizing predicts 35,497 µm² from the devices' drawn area
+at a utilization of 0.6.
+
+`signoff/bandgap.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with
+ports and sizes, and extraction, and every row on the extracted netlist at tt, ss and ff. The
+extraction is of capacitance only. With wire resistance, signoff's extraction holds 18,558
+resistors, most of them in the tap rings of the pnp array and of the transistors, and a 1 ms
+`start` run takes 32 times as long as on the capacitance-only netlist, which would put
+the spec rows past CI's hour; `signoff/pending` keeps that as a `tool:` row, and one start run on
+the RC netlist stands in for it (below). The currents are under a microampere, and in that
+comparison the wires' resistance moves `VREF` by 0.1 mV.
+
+The sign-off of the tree committed as 6c1ab18 ends in SIGNOFF OPEN. On the extracted netlist it meets
+`vref_least` (1.2228 V), `vref_greatest` (1.2575 V), `drift` (5.59 mV), `line` (2.05 mV),
+`headroom` (2.17 V), both supply rows (0.914 µA and 1.036 µA), `ready_time` (16.8 µs),
+`restart_time` (19.0 µs), `psrr_carrier` (35.0 dB) and `area`, and misses `ready_accuracy`,
+`restart_accuracy`, `ready_release`, `step_ring`, `step_settle` and `psrr_worst`, each listed in
+`signoff/pending` with its figure and cause. The wiring adds about 49 fF from `MN5`'s drain `Y`
+to nodes other than `VREC`, which lowers the loop's second pole, and 13 fF to `READY`'s sense
+node, whose comparison runs on a few nanoamperes. `CD` was cut from 10 µm to 7 µm for the 88 fF
+of wiring on the delay node. `doc/bandgap_study.rst` records the four layouts that were tried
+and the runs that traced each cause.
+
+The `bandgap` planted fault removes the start-up branch (`MSK`, `MSAB` and `MSE`) from the
+netlist, the sizes and the layout (`tests/faults/bandgap_startup_removed.patch`, with the
+reasoning at its top), and must fail `spec:ready_time`: the core stays in its zero-current
+state, `READY` never rises, and the start bench gives no `tready`.
+
+On the RC netlist of the same layout, by hand at tt, 27 °C with the sign-off's deck and
+`.spiceinit`, the 1 µs `start` run gives `tready` 9.54 µs, `ready_error` 0.646 and a settled `VREF` of
+1.24351 V, against 9.67 µs, 0.615 and 1.24342 V on the capacitance-only netlist, and the 1 ms
+run 0, 0.00880 and 1.24299 V against 0, 0.00880 and 1.24288 V.
+
 `designs/bandgap/predicted.md`, which `minshunt report bandgap` writes, holds each prediction
 of `sizing.json` beside its simulation, and `doc/bandgap_study.rst` records the start-up and
 `READY` designs that were tried.
@@ -699,6 +766,21 @@ the plan's time bill asked for, are among them.
 
 The spec rows thus take about 350 CPU seconds, under three minutes on two cores.
 
+The same decks on the extracted netlists of the layout, which the sign-off of this tree wrote
+(capacitance only: 354 kit devices, the transistors split into their fingers, and 695 wiring capacitors; with
+resistance as well: 18,558 wiring resistors), run again by hand in copies of their run folders
+with signoff's `.spiceinit`, one process on one core, with the machine's tables at 52 s (timed on two cores after the runs, which shared the machine with a pytest run):
+
+| bench | place | CPU s, capacitance | CPU s, with resistance | runs in the spec rows |
+|---|---|---|---|---|
+| `tempco`, one mismatch sample swept from -25 °C to 125 °C | tt | 1.1 | 26.3 | 120 |
+| `start`, 1 µs ramp | tt, 27 °C | 3.5 | 107.6 | 9 |
+| `start`, 1 ms ramp | tt, 27 °C | 31.0 | 1,004 | 9 |
+
+ngspice's KLU solver, which the resistive netlist needs, took a 1 ms `start` run of an earlier
+draft of the layout (18,645 resistors) to 168 s; it does not speed up the capacitance-only
+netlist (1.74 s against 1.78 s for 20 µs of a `start` run).
+
 ### Why the sized limiter's spec rows took longer than the first cut's
 
 The first cut (commit 0b44b23) and the sized limiter (commit e3e7f35) run the same five
@@ -726,7 +808,9 @@ A block is a package under `src/minshunt/blocks/`. Its `__init__.py` gives the b
 `NAME`, `PORTS`, netlist `GROUPS`, `GENERATOR_OPTIONS` (Magic generator options by device,
 where a device must differ from the defaults), the functions `load_sizes(path)`,
 `devices(sizes)`, which returns every device in netlist order,
-`floorplan(sheet, cells, devices)`, which places and wires the generated cells, and
+`floorplan(sheet, cells, devices)`, which places and wires the generated cells (with an
+optional `layout_devices(devices)`, which gives the devices as the layout draws them, such as
+matched devices split into units), and
 `sizing(limits, conditions, choices, tables)`, which returns what `sizing.json` holds, a
 `drawing` module for `minshunt draw`, and `report` and `datasheet` modules for `minshunt report`. The netlist writer, the Magic runner, the device
 reader, the rings and the rows are shared. Add the name to `BLOCKS` in the registry and in the
@@ -738,10 +822,10 @@ reader, the rings and the rows are shared. Add the name to `BLOCKS` in the regis
 | path | contents |
 |---|---|
 | `src/minshunt/kit/` | the kit's files under `PDK_ROOT`, model names and device limits (`devices.py`), the resistor, capacitor and mismatch figures read from its model cards (`cards.py`), layers (`layers.py`) and the drawing rules with their kit rule names (`rules.py`) |
-| `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, and the Magic runner |
+| `src/minshunt/layout/` | the sheet that a block is drawn on, the device reader chosen by model, tap rings, resistor and capacitor rows, transistor rows wired through channels of tracks, and the Magic runner |
 | `src/minshunt/blocks/` | the block registry, and a folder for each block (`limiter/`: its nets, groups, size checks and floorplan, the sizing, the loop model, the loop breaks, the prediction report, the datasheet, the resistor-coefficient and crossings runs and the time-step study) |
 | `src/minshunt/tables/` | the table grid, the deck runs and raw-file reader, the table files, the lookup and the plots |
-| `src/minshunt/checks/` | the guard-ring check and the wiring check of the schematic pages |
+| `src/minshunt/checks/` | the guard-ring check, the pnp array's centroid check and the wiring check of the schematic pages |
 | `src/minshunt/` | also `netlist.py` (the netlist writer), `sizes.py` (reading and checking sizes), `spec.py` (the limits, conditions and choices files), `schematic.py` (xschem pages and runs), `spice.py` (ngspice runs), `signoff_report.py` (a sign-off run's report and values), `report.py` (the predictions against simulation that each block's report builds on) and `cli.py` |
 | `src/minshunt/templates/` | Jinja2 templates: the netlist, the Magic device script, the table deck, the xschem page and symbol (`xschem/`), the limiter's bench decks and datasheet curve decks (`limiter/`), and the bandgap's bench decks (`bandgap/`) |
 | `designs/limiter/` | `conditions.toml`, `choices.toml`, and the generated `sizing.json`, schematic, symbol, netlist, LEF, Verilog-A model, `predicted.md`, `tempco.md`, `datasheet.md` and `plots/` |
