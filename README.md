@@ -647,7 +647,7 @@ the spec rows past CI's hour; `signoff/pending` keeps that as a `tool:` row, and
 the RC netlist stands in for it (below). The currents are under a microampere, and in that
 comparison the wires' resistance moves `VREF` by 0.1 mV.
 
-The sign-off of the tree committed as 6c1ab18 ends in SIGNOFF OPEN. On the extracted netlist it meets
+The sign-off in the `.ci/run` of commit 557a862 ends in SIGNOFF OPEN. On the extracted netlist it meets
 `vref_least` (1.2228 V), `vref_greatest` (1.2575 V), `drift` (5.59 mV), `line` (2.05 mV),
 `headroom` (2.17 V), both supply rows (0.914 µA and 1.036 µA), `ready_time` (16.8 µs),
 `restart_time` (19.0 µs), `psrr_carrier` (35.0 dB) and `area`, and misses `ready_accuracy`,
@@ -711,6 +711,24 @@ machine with little else running, gave these times:
 | whole `.ci/run` | 1,810 s |
 
 At the 26 s index that is about 900 s, and at the slowest index seen (57 s) about 1,980 s.
+
+The bandgap's layout and its sign-off on the extracted netlist joined CI at commit 557a862. A
+`.ci/run` of that commit on a fresh clone, made the same way, with little else running on the
+machine, gave these times:
+
+| part | time |
+|---|---|
+| Python packages | 12 s |
+| device tables (tt, ss and ff side by side), the speed index | 60 s |
+| netlist and layout of both blocks | 10 s |
+| schematics, their wiring checks, xschem netlists and PNGs | 9 s |
+| LEF, model fits and OpenVAF | 11 s |
+| pytest (613 cases, 8 of them listed misses) | 621 s |
+| `signoff run` of the limiter: spec rows and faults | 893 s and 385 s, 1,279 s in all |
+| `signoff run` of the bandgap on its extracted netlist: DRC, LVS, extraction, spec rows (174 ngspice runs, 120 of them mismatch samples) and the start-up fault | 23 s, 12 s, 10 s, 514 s and 155 s, 670 s in all |
+| whole `.ci/run` | 2,707 s |
+
+At the 26 s index that is about 1,170 s.
 
 A `.ci/run` of commit e3e7f35, with the 50 ns ceiling, made the same way on the same machine
 gave 33 s for the tables, 590 s for the spec rows and 1081 s in all. Both runs shared the
