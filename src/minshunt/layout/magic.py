@@ -54,12 +54,13 @@ def _cell_name(prefix, model, values):
 def generator_cells(prefix, devices, options=None):
     """One generator cell for each distinct model and parameter set, and the cell of every device by name.
 
-    options maps a device name to the generator options that replace a transistor's defaults.
+    options maps a device name, or "*" for every transistor not named, to the generator options that replace
+    a transistor's defaults.
     """
     options = options or {}
     cells, used = {}, {}
     for device in devices:
-        values = generator_values(device, options.get(device.name))
+        values = generator_values(device, options.get(device.name, options.get("*")))
         parameters = " ".join(f"{key} {_number(value)}" for key, value in values.items())
         key = (device.model, parameters)
         if key not in cells:

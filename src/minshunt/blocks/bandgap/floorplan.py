@@ -143,6 +143,10 @@ def tail_row(through, kick):
     return ["RD_3"] + [f"RT_{index}" for index in range(1, through + 1)] + [f"RK_{index}" for index in range(1, kick + 1)] + ["RD_4"]
 
 
+def _dummy(name):
+    return Device(name, "", ("VSS", "VSS", "VSS"))
+
+
 @dataclass
 class Link:
     chain: str
